@@ -1,0 +1,57 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SOURCES := $(shell find oshen_tile -name '*.py')
+
+.PHONY: all layouts test test-code test-signoff test-report thresholds sizing characterise clean
+
+all: layouts
+
+# PROJECT VENV
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+# TEMPLATES
+build/templates/variants.json: $(VENV)/installed $(SOURCES)
+	$(PY) -m oshen_tile.templates.variants $@
+
+build/templates/templates.json: build/templates/variants.json oshen_tile/templates/cut.py oshen_tile/tech/kit.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd variants=$< -rd out=build/templates -r oshen_tile/templates/cut.py
+
+# LAYOUTS AND NETLISTS
+build/cells.done: build/templates/templates.json $(SOURCES)
+	$(PY) -m oshen_tile.cells.build build
+	touch $@
+
+layouts: build/cells.done
+
+# TESTS
+test: test-code test-signoff test-report
+
+test-code: layouts
+	$(PY) -m pytest -q -m "not report"
+
+test-signoff: test-code
+	signoff run signoff/tile.toml
+
+test-report: test-signoff
+	$(PY) -m pytest -q -m report
+
+# STUDIES
+thresholds: $(VENV)/installed
+	$(PY) -m oshen_tile.studies.thresholds
+
+sizing: $(VENV)/installed
+	$(PY) -m oshen_tile.studies.bitcell_sizing
+
+characterise: layouts thresholds sizing
+	signoff run signoff/tile_full.toml
+
+clean:
+	rm -rf build

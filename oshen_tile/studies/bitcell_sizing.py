@@ -1,0 +1,442 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+SIZES = {
+    "MP1": (0.15, 0.13),
+    "MN1": (0.30, 0.75),
+    "MP2": (0.15, 0.30),
+    "MN2": (0.15, 0.13),
+    "MNP": (0.15, 0.26),
+    "MNN": (0.30, 0.26),
+    "MAR": (0.60, 0.26),
+    "MAW": (0.60, 0.50),
+    "MDR": (0.15, 0.13),
+}
+
+DEVICES = [
+    ("MP1", "p", "QB", "Q", "VDD", "inverter 1 pull-up"),
+    ("MN1", "n", "QB", "Q", "VSS", "inverter 1 pull-down"),
+    ("MP2", "p", "QI", "QB", "VDD", "inverter 2 pull-up"),
+    ("MN2", "n", "QI", "QB", "VSS", "inverter 2 pull-down"),
+    ("MNP", "p", "Q", "WWL", "QI", "feedback pass"),
+    ("MNN", "n", "Q", "WWLb", "QI", "feedback pass"),
+    ("MAR", "n", "BL", "WL", "X", "access, read and write"),
+    ("MAW", "n", "X", "WWL", "Q", "access, write only"),
+    ("MDR", "n", "X", "QB", "VVSS", "read driver"),
+]
+
+CORNERS = {
+    "tt": ("tt", 27),
+    "ss_cold": ("ss", -40),
+    "ff_hot": ("ff", 125),
+    "sf_cold": ("sf", -40),
+    "sf_hot": ("sf", 125),
+    "fs_cold": ("fs", -40),
+    "fs_hot": ("fs", 125),
+}
+
+VDD = 0.8
+WWL_MAX = 1.5
+PULSE_NS = {corner: 10.0 for corner in CORNERS}
+EDGE_NS = 0.1
+SETTLE_NS = 3.0
+BISECTIONS = 12
+SWEEP_STEP = 0.002
+WORKERS = 4
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "studies" / "bitcell_sizing"
+DOC = ROOT / "docs" / "bitcell_sizing.md"
+
+# hold, row half-select, column half-select with BL low and high
+MODES = {
+    "hold": {"wl": 0, "wwlb": VDD, "vvss": VDD, "wwl": 0, "bl": VDD},
+    "row": {"wl": VDD, "wwlb": 0, "vvss": VDD, "wwl": 0, "bl": VDD},
+    "column_bl0": {"wl": 0, "wwlb": VDD, "vvss": VDD, "wwl": VDD, "bl": 0},
+    "column_bl1": {"wl": 0, "wwlb": VDD, "vvss": VDD, "wwl": VDD, "bl": VDD},
+}
+SIGNALS = ["wl", "wwlb", "vvss", "wwl", "bl"]
+
+
+# NETLIST
+def cell_subckt(sizes):
+    lines = [".subckt bitcell_9t BL WL WWL WWLb VVSS Q QB VDD VSS"]
+    for name, kind, drain, gate, source, _ in DEVICES:
+        width, length = sizes[name]
+        bulk = "VDD" if kind == "p" else "VSS"
+        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
+        lines.append(
+            f"X{name} {drain} {gate} {source} {bulk} {model} "
+            f"w={width:.3f}u l={length:.3f}u ng=1"
+        )
+    lines.append(".ends bitcell_9t")
+    return "\n".join(lines)
+
+
+def pulse_timing(pulse_ns):
+    start = 1.0
+    flat = pulse_ns - EDGE_NS
+    end = start + EDGE_NS + flat
+    stop = end + EDGE_NS + SETTLE_NS
+    return start, flat, end, stop
+
+
+def control_butterfly(mode, levels):
+    lines = [f"* {mode.upper()}"]
+    for signal in SIGNALS:
+        lines.append(f"alter v{signal}_lo dc={levels[signal]}")
+        lines.append(f"alter v{signal}_hi dc={levels[signal]}")
+    lines += [
+        "alter vq_on dc=1",
+        "alter vqb_on dc=0",
+        f"dc vforce_q 0 {VDD} {SWEEP_STEP}",
+        f"wrdata {mode}_q.txt v(qb)",
+        "destroy all",
+        "alter vq_on dc=0",
+        "alter vqb_on dc=1",
+        f"dc vforce_qb 0 {VDD} {SWEEP_STEP}",
+        f"wrdata {mode}_qb.txt v(q)",
+        "destroy all",
+        "alter vqb_on dc=0",
+    ]
+    return lines
+
+
+def control_write(name, data, pulse_ns):
+    start, flat, end, stop = pulse_timing(pulse_ns)
+    held = 0.0 if data else VDD
+    flipped = "qend > qbend" if data else "qend < qbend"
+    tran = f"tran 20p {stop:.3f}n 0 50p"
+    measures = [
+        f"meas tran qend find v(q) at={stop - 0.05:.3f}n",
+        f"meas tran qbend find v(qb) at={stop - 0.05:.3f}n",
+        f"meas tran qpulse find v(q) at={end:.3f}n",
+    ]
+    levels = {
+        "wl": (0, VDD),
+        "wwlb": (VDD, 0),
+        "vvss": (VDD, VDD),
+        "bl": (VDD, VDD if data else 0),
+    }
+    lines = [f"* WRITE {data}"]
+    for signal, (low, high) in levels.items():
+        lines.append(f"alter v{signal}_lo dc={low}")
+        lines.append(f"alter v{signal}_hi dc={high}")
+    lines += [
+        "alter vwwl_lo dc=0",
+        f"alter vforce_q dc={held}",
+        "alter vq_on dc=1",
+        "alter vqb_on dc=0",
+        "setplot const",
+        "let lo = 0",
+        f"let hi = {WWL_MAX}",
+        f"alter vwwl_hi dc={WWL_MAX}",
+        tran,
+        *measures,
+        f"echo RESULT {name}_qpulse = $&qpulse",
+        f"if {flipped}",
+        "  destroy all",
+        f"  repeat {BISECTIONS}",
+        "    setplot const",
+        "    let mid = (lo + hi) / 2",
+        "    alter vwwl_hi dc=$&mid",
+        f"    {tran}",
+        *["    " + measure for measure in measures],
+        f"    if {flipped}",
+        "      setplot const",
+        "      let hi = mid",
+        "    else",
+        "      setplot const",
+        "      let lo = mid",
+        "    end",
+        "    destroy all",
+        "  end",
+        "  setplot const",
+        f"  echo RESULT {name}_level = $&hi",
+        "else",
+        f"  echo RESULT {name}_level = nan",
+        "  destroy all",
+        "end",
+    ]
+    return lines
+
+
+def deck(sizes, corner, sample, pulse_ns):
+    process, temp = CORNERS[corner]
+    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
+    models = os.path.join(
+        os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    )
+    start, flat, _, _ = pulse_timing(pulse_ns)
+    lines = [
+        f"bitcell_9t sizing, {corner}, sample {sample}",
+        f".lib {models} {library}",
+    ]
+    if sample:
+        lines.append(f".option seed={sample}")
+    lines += [
+        f".temp {temp}",
+        f".param vdd={VDD}",
+        ".option gmin=1e-15",
+        "",
+        cell_subckt(sizes),
+        "",
+        "xcell bl wl wwl wwlb vvss q qb vdd 0 bitcell_9t",
+        "vvdd vdd 0 {vdd}",
+        "",
+        "* ROW AND COLUMN SIGNALS",
+        f"vshape shape 0 PULSE(0 1 {start}n {EDGE_NS}n {EDGE_NS}n {flat:.3f}n 1)",
+    ]
+    for signal in SIGNALS:
+        lines += [
+            f"v{signal}_lo {signal}_lo 0 dc 0",
+            f"v{signal}_hi {signal}_hi 0 dc 0",
+            f"b{signal} {signal} 0 v = v({signal}_lo) + (v({signal}_hi) - v({signal}_lo)) * v(shape)",
+        ]
+    lines += [
+        "",
+        "* NODE FORCING",
+        "* The switches stay closed through the first 0.5 ns of a transient to set the held state.",
+        "vrelease release 0 PULSE(1 0 0.5n 10p 10p 1 2)",
+        "vforce_q force_q 0 dc 0",
+        "vforce_qb force_qb 0 dc 0",
+        "vq_on q_on 0 dc 0",
+        "vqb_on qb_on 0 dc 0",
+        "bq_gate q_gate 0 v = v(q_on) * v(release)",
+        "bqb_gate qb_gate 0 v = v(qb_on) * v(release)",
+        "sq q force_q q_gate 0 force",
+        "sqb qb force_qb qb_gate 0 force",
+        ".model force sw vt=0.5 vh=0 ron=0.01 roff=1e15",
+        "",
+        ".control",
+        "set wr_singlescale",
+    ]
+    for mode, levels in MODES.items():
+        lines += control_butterfly(mode, levels)
+    lines += control_write("wm1", 1, pulse_ns)
+    lines += control_write("wm0", 0, pulse_ns)
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spiceinit():
+    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    template = Path(pdk, "libs.tech/ngspice/.spiceinit").read_text()
+    lines = [
+        line.replace("$PDK_ROOT/$PDK", pdk)
+        for line in template.splitlines()
+        if line.startswith("osdi")
+    ]
+    return "\n".join(lines + ["set num_threads=1", ""])
+
+
+# MEASUREMENT
+def snm(forced_q, read_qb, forced_qb, read_q):
+    """Largest square between the butterfly curves, signed, in volts."""
+    offset_a = forced_q - read_qb
+    order_a = np.argsort(offset_a)
+    offset_b = read_q - forced_qb
+    order_b = np.argsort(offset_b)
+    low = max(offset_a.min(), offset_b.min())
+    high = min(offset_a.max(), offset_b.max())
+    grid = np.linspace(low, high, 4001)
+    x_a = np.interp(grid, offset_a[order_a], forced_q[order_a])
+    x_b = np.interp(grid, offset_b[order_b], read_q[order_b])
+    gap = x_a - x_b
+    return min(gap.max(), (-gap).max())
+
+
+def switching_point(forced_q, read_qb):
+    gap = read_qb - forced_q
+    index = np.nonzero(np.diff(np.sign(gap)))[0][0]
+    fraction = gap[index] / (gap[index] - gap[index + 1])
+    return forced_q[index] + fraction * (forced_q[index + 1] - forced_q[index])
+
+
+def read_curve(path):
+    data = np.loadtxt(path)
+    return data[:, 0], data[:, 1]
+
+
+def evaluate(folder, log):
+    results = {}
+    for line in log.splitlines():
+        match = re.match(r"RESULT (\w+) = (\S+)", line.strip())
+        if match:
+            results[match.group(1)] = float(match.group(2))
+
+    curves = {}
+    for mode in MODES:
+        forced_q, read_qb = read_curve(folder / f"{mode}_q.txt")
+        forced_qb, read_q = read_curve(folder / f"{mode}_qb.txt")
+        curves[mode] = (forced_q, read_qb)
+        results[f"snm_{mode}"] = 1e3 * snm(forced_q, read_qb, forced_qb, read_q)
+    results["snm_column"] = min(results["snm_column_bl0"], results["snm_column_bl1"])
+    results["hsnm"] = min(results["snm_hold"], results["snm_row"], results["snm_column"])
+
+    # A cell that is not written at the highest level keeps a figure that moves with mismatch.
+    trip = switching_point(*curves["hold"])
+    results["trip"] = trip
+    for name, data in (("wm1", 1), ("wm0", 0)):
+        level = results[f"{name}_level"]
+        if np.isnan(level):
+            shortfall = trip - results[f"{name}_qpulse"] if data else results[f"{name}_qpulse"] - trip
+            results[name] = 1e3 * (VDD - WWL_MAX - max(shortfall, 0.0))
+        else:
+            results[name] = 1e3 * (VDD - level)
+    return results
+
+
+# RUNS
+def run_one(sizes, corner, sample, pulse_ns, folder=None):
+    folder = folder or BUILD / corner / f"s{sample:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "bitcell.sp").write_text(deck(sizes, corner, sample, pulse_ns))
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(
+            ["ngspice", "-b", "bitcell.sp"],
+            cwd=folder,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / "ngspice.log").read_text()
+    if process.returncode != 0 or "RESULT wm0_level" not in text:
+        raise RuntimeError(f"ngspice failed in {folder}")
+    results = evaluate(folder, text)
+    results["cpu"] = usage.ru_utime + usage.ru_stime
+    return corner, sample, results
+
+
+def run_all(sizes, corners, samples, pulses):
+    jobs = [(corner, sample) for corner in corners for sample in samples]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [
+            pool.submit(run_one, sizes, corner, sample, pulses[corner])
+            for corner, sample in jobs
+        ]
+        outcomes = [future.result() for future in futures]
+    table = {}
+    for corner, sample, results in outcomes:
+        table.setdefault(corner, {})[sample] = results
+    return table
+
+
+def statistics(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) == 1:
+        return values[0], 0.0, values[0]
+    mean = values.mean()
+    sigma = values.std(ddof=1)
+    return mean, sigma, mean - 3 * sigma
+
+
+# REPORT
+def threshold_mapping(name, kind, length):
+    if kind == "n":
+        return "high Vt (minimum length)" if length <= 0.13 else "regular Vt (long n)"
+    return "regular Vt" if length <= 0.13 else "high Vt (long p, low leakage)"
+
+
+def sizes_table(sizes):
+    rows = [
+        "| Device | Type | W (um) | L (um) | Role | Threshold mapping |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, kind, _, _, _, role in DEVICES:
+        width, length = sizes[name]
+        mapping = threshold_mapping(name, kind, length)
+        rows.append(f"| {name} | {kind} | {width:.2f} | {length:.2f} | {role} | {mapping} |")
+    return "\n".join(rows)
+
+
+def results_tables(table, pulses):
+    figures = [
+        ("snm_hold", "Hold SNM"),
+        ("snm_row", "Row half-select SNM"),
+        ("snm_column_bl0", "Column half-select SNM, BL at 0"),
+        ("snm_column_bl1", "Column half-select SNM, BL at VDD"),
+        ("hsnm", "hsnm, least of the above"),
+        ("wm1", "wm1"),
+        ("wm0", "wm0"),
+    ]
+    header = "| Corner | Pulse (ns) | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Least sample (mV) |"
+    out = []
+    for key, title in figures:
+        out += [f"### {title}", "", header, "|---|---|---|---|---|---|"]
+        for corner in table:
+            values = [results[key] for results in table[corner].values()]
+            mean, sigma, bound = statistics(values)
+            out.append(
+                f"| {corner} | {pulses[corner]:.0f} | {mean:.1f} | {sigma:.1f} | {bound:.1f} | {min(values):.1f} |"
+            )
+        out.append("")
+    cpu = [results["cpu"] for corner in table for results in table[corner].values()]
+    out.append(
+        f"Each run took {np.mean(cpu):.2f} CPU-seconds on average and {max(cpu):.2f} at most, "
+        "for four butterfly modes and two write bisections together."
+    )
+    return "\n".join(out)
+
+
+def write_doc(sizes, table, pulses, command):
+    text = DOC.read_text() if DOC.exists() else "# Bit cell sizing\n\n## Sizes\n\n## Results\n"
+    sizes_block = sizes_table(sizes) + "\n"
+    results_block = results_tables(table, pulses) + f"\nThe tables were made with `{command}`.\n"
+    text = replace_section(text, "Sizes", sizes_block)
+    text = replace_section(text, "Results", results_block)
+    DOC.write_text(text)
+
+
+def replace_section(text, heading, body):
+    pattern = re.compile(rf"(^## {heading}\n)(.*?)(?=^## |\Z)", re.S | re.M)
+    lead = re.search(pattern, text)
+    keep = ""
+    if lead:
+        note = lead.group(2).split("\n| ")[0].split("\n### ")[0]
+        keep = note.strip() + "\n\n" if note.strip() else ""
+    return re.sub(pattern, lambda match: match.group(1) + "\n" + keep + body + "\n", text)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m oshen_tile.studies.bitcell_sizing")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--samples", type=int, default=16, help="0 runs the nominal models")
+    parser.add_argument("--pulse", type=float, help="write pulse width in ns at every corner")
+    parser.add_argument("--no-doc", action="store_true")
+    args = parser.parse_args()
+
+    pulses = {corner: args.pulse for corner in CORNERS} if args.pulse else PULSE_NS
+
+    samples = list(range(1, args.samples + 1)) if args.samples else [0]
+    started = time.time()
+    table = run_all(SIZES, args.corners, samples, pulses)
+    for corner in args.corners:
+        row = [corner]
+        for key in ("snm_hold", "snm_row", "snm_column_bl0", "snm_column_bl1", "wm1", "wm0"):
+            mean, sigma, bound = statistics([r[key] for r in table[corner].values()])
+            row.append(f"{key} {mean:.1f}/{sigma:.1f}/{bound:.1f}")
+        print("  ".join(row))
+    cpu = [r["cpu"] for c in table for r in table[c].values()]
+    print(f"runs {len(cpu)}, cpu mean {np.mean(cpu):.2f} s, max {max(cpu):.2f} s, wall {time.time() - started:.1f} s")
+
+    if not args.no_doc and args.samples:
+        command = "python -m oshen_tile.studies.bitcell_sizing " + " ".join(sys.argv[1:])
+        write_doc(SIZES, table, pulses, command.strip())
+
+
+if __name__ == "__main__":
+    main()
