@@ -9,13 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
+
+class StudyError(RuntimeError):
+    pass
+
+
 SIZES = {
     "MP1": (0.15, 0.13),
-    "MN1": (0.30, 0.75),
-    "MP2": (0.15, 0.30),
+    "MN1": (0.60, 0.50),
+    "MP2": (0.15, 0.13),
     "MN2": (0.15, 0.13),
     "MNP": (0.15, 0.26),
-    "MNN": (0.30, 0.26),
+    "MNN": (0.60, 0.50),
     "MAR": (0.60, 0.26),
     "MAW": (0.60, 0.50),
     "MDR": (0.15, 0.13),
@@ -32,6 +37,37 @@ DEVICES = [
     ("MAW", "n", "X", "WWL", "Q", "access, write only"),
     ("MDR", "n", "X", "QB", "VVSS", "read driver"),
 ]
+
+# MP2 and MN2 sit on one straight poly gate, so they share one length.
+# MP1 and MN1 join through a poly bridge and may differ, and the rest have gates of their own.
+COLUMNS = {"qb": ("MP2", "MN2")}
+
+
+def resized(**changes):
+    unknown = sorted(set(changes) - set(SIZES))
+    if unknown:
+        raise StudyError(f"no device {', '.join(unknown)} in the cell")
+    return {**SIZES, **changes}
+
+
+def check_columns(sizes):
+    for column, names in COLUMNS.items():
+        lengths = {sizes[name][1] for name in names}
+        if len(lengths) != 1:
+            raise StudyError(f"{column} column mixes lengths {sorted(lengths)} over {', '.join(names)}")
+
+
+ALTERNATIVES = {
+    "long_pull_ups": (
+        "previous sizes, MP1, MNP and MAR at L 0.5 um, MN1 0.45 um and MAW 0.9 um wide",
+        resized(MP1=(0.15, 0.50), MNP=(0.15, 0.50), MN1=(0.45, 0.50), MAW=(0.90, 0.50), MAR=(0.60, 0.50)),
+    ),
+    "short_access": ("MAW and MAR at L 0.26 um", resized(MAW=(0.60, 0.26), MAR=(0.60, 0.26))),
+    "short_pull_down": ("MN1 at L 0.26 um", resized(MN1=(0.60, 0.26))),
+    "narrow_access": ("MAW 0.3 um wide", resized(MAW=(0.30, 0.50))),
+    "all_short": ("every L 0.13 um", {name: (width, 0.13) for name, (width, _) in SIZES.items()}),
+    "wide_write_access": ("MAW 0.9 um wide", resized(MAW=(0.90, 0.50))),
+}
 
 CORNERS = {
     "tt": ("tt", 27),
@@ -64,6 +100,10 @@ MODES = {
     "column_bl1": {"wl": 0, "wwlb": VDD, "vvss": VDD, "wwl": VDD, "bl": VDD},
 }
 SIGNALS = ["wl", "wwlb", "vvss", "wwl", "bl"]
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 # NETLIST
@@ -173,7 +213,7 @@ def deck(sizes, corner, sample, pulse_ns):
     process, temp = CORNERS[corner]
     library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
     models = os.path.join(
-        os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+        pdk_root(), "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
     )
     start, flat, _, _ = pulse_timing(pulse_ns)
     lines = [
@@ -228,7 +268,7 @@ def deck(sizes, corner, sample, pulse_ns):
 
 
 def spiceinit():
-    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    pdk = os.path.join(pdk_root(), "ihp-sg13g2")
     template = Path(pdk, "libs.tech/ngspice/.spiceinit").read_text()
     lines = [
         line.replace("$PDK_ROOT/$PDK", pdk)
@@ -240,45 +280,90 @@ def spiceinit():
 
 # MEASUREMENT
 def snm(forced_q, read_qb, forced_qb, read_q):
-    """Largest square between the butterfly curves, signed, in volts."""
+    """Side of the largest square in the lesser butterfly lobe, in volts."""
+    if len(forced_q) != len(read_qb) or len(forced_qb) != len(read_q):
+        raise StudyError("butterfly curve has unequal forced and read lengths")
     offset_a = forced_q - read_qb
     order_a = np.argsort(offset_a)
     offset_b = read_q - forced_qb
     order_b = np.argsort(offset_b)
     low = max(offset_a.min(), offset_b.min())
     high = min(offset_a.max(), offset_b.max())
+    if low >= high:
+        raise StudyError("butterfly curves share no diagonal range")
     grid = np.linspace(low, high, 4001)
     x_a = np.interp(grid, offset_a[order_a], forced_q[order_a])
     x_b = np.interp(grid, offset_b[order_b], read_q[order_b])
     gap = x_a - x_b
+    if gap.max() <= 0 or gap.min() >= 0:
+        raise StudyError("butterfly curves do not cross")
     return min(gap.max(), (-gap).max())
 
 
 def switching_point(forced_q, read_qb):
     gap = read_qb - forced_q
-    index = np.nonzero(np.diff(np.sign(gap)))[0][0]
+    crossings = np.nonzero(np.diff(np.sign(gap)))[0]
+    if len(crossings) == 0:
+        raise StudyError("inverter 1 curve never crosses QB = Q")
+    index = crossings[0]
     fraction = gap[index] / (gap[index] - gap[index + 1])
     return forced_q[index] + fraction * (forced_q[index + 1] - forced_q[index])
 
 
 def read_curve(path):
-    data = np.loadtxt(path)
-    return data[:, 0], data[:, 1]
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"sweep file {path} is missing")
+    lines = path.read_text().splitlines()
+    if not any(line.strip() for line in lines):
+        raise StudyError(f"sweep file {path} is empty")
+    try:
+        data = np.loadtxt(lines, ndmin=2)
+    except ValueError as error:
+        raise StudyError(f"sweep file {path} is garbled: {error}") from None
+    if data.shape[1] != 2 or len(data) < 3:
+        raise StudyError(f"sweep file {path} has shape {data.shape}, not two columns of a sweep")
+    if not np.all(np.isfinite(data)):
+        raise StudyError(f"sweep file {path} holds a value that is not finite")
+    forced = data[:, 0]
+    if np.any(np.diff(forced) <= 0):
+        raise StudyError(f"sweep file {path} has a forced voltage that does not rise")
+    if abs(forced[0]) > SWEEP_STEP / 2 or abs(forced[-1] - VDD) > SWEEP_STEP / 2:
+        raise StudyError(f"sweep file {path} runs from {forced[0]:g} to {forced[-1]:g} V, not 0 to {VDD:g} V")
+    return forced, data[:, 1]
 
 
-def evaluate(folder, log):
+def parse_results(log):
     results = {}
     for line in log.splitlines():
         match = re.match(r"RESULT (\w+) = (\S+)", line.strip())
         if match:
-            results[match.group(1)] = float(match.group(2))
+            try:
+                results[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise StudyError(f"garbled result line: {line.strip()!r}") from None
+    missing = [
+        f"{name}_{part}" for name in ("wm1", "wm0") for part in ("qpulse", "level")
+        if f"{name}_{part}" not in results
+    ]
+    if missing:
+        raise StudyError(f"ngspice log has no {', '.join(missing)}")
+    return results
+
+
+def evaluate(folder, log):
+    folder = Path(folder)
+    results = parse_results(log)
 
     curves = {}
     for mode in MODES:
         forced_q, read_qb = read_curve(folder / f"{mode}_q.txt")
         forced_qb, read_q = read_curve(folder / f"{mode}_qb.txt")
         curves[mode] = (forced_q, read_qb)
-        results[f"snm_{mode}"] = 1e3 * snm(forced_q, read_qb, forced_qb, read_q)
+        try:
+            results[f"snm_{mode}"] = 1e3 * snm(forced_q, read_qb, forced_qb, read_q)
+        except StudyError as error:
+            raise StudyError(f"{mode} butterfly in {folder}: {error}") from None
     results["snm_column"] = min(results["snm_column_bl0"], results["snm_column_bl1"])
     results["hsnm"] = min(results["snm_hold"], results["snm_row"], results["snm_column"])
 
@@ -296,8 +381,7 @@ def evaluate(folder, log):
 
 
 # RUNS
-def run_one(sizes, corner, sample, pulse_ns, folder=None):
-    folder = folder or BUILD / corner / f"s{sample:02d}"
+def run_one(sizes, corner, sample, pulse_ns, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()
@@ -314,18 +398,22 @@ def run_one(sizes, corner, sample, pulse_ns, folder=None):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text()
-    if process.returncode != 0 or "RESULT wm0_level" not in text:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    results = evaluate(folder, text)
+    if process.returncode != 0:
+        raise StudyError(f"ngspice exited with {process.returncode} in {folder}")
+    try:
+        results = evaluate(folder, text)
+    except StudyError as error:
+        raise StudyError(f"{folder}: {error}") from None
     results["cpu"] = usage.ru_utime + usage.ru_stime
     return corner, sample, results
 
 
-def run_all(sizes, corners, samples, pulses):
+def run_all(sizes, corners, samples, pulses, build=BUILD / "chosen"):
+    check_columns(sizes)
     jobs = [(corner, sample) for corner in corners for sample in samples]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [
-            pool.submit(run_one, sizes, corner, sample, pulses[corner])
+            pool.submit(run_one, sizes, corner, sample, pulses[corner], build / corner / f"s{sample:02d}")
             for corner, sample in jobs
         ]
         outcomes = [future.result() for future in futures]
@@ -344,44 +432,79 @@ def statistics(values):
     return mean, sigma, mean - 3 * sigma
 
 
+def bound(table, corner, key):
+    return statistics([results[key] for results in table[corner].values()])[2]
+
+
 # REPORT
-def threshold_mapping(name, kind, length):
+SNM_MODES = {
+    "snm_hold": "hold",
+    "snm_row": "row half-select",
+    "snm_column_bl0": "column half-select, BL at 0",
+    "snm_column_bl1": "column half-select, BL at VDD",
+}
+
+
+def device_figures():
+    # Imported here because the threshold study imports SIZES from this module.
+    from oshen_tile.studies import thresholds
+
+    corner = thresholds.Corner("tt", 27)
+    return thresholds.run_corner(corner, BUILD / "thresholds" / corner.name)
+
+
+def threshold_mapping(kind, length):
     if kind == "n":
-        return "high Vt (minimum length)" if length <= 0.13 else "regular Vt (long n)"
-    return "regular Vt" if length <= 0.13 else "high Vt (long p, low leakage)"
+        if length <= 0.13:
+            return "high Vt, minimum length"
+        return "regular Vt" if length < 0.5 else "low Vt, long n, strong"
+    return "minimum length" if length <= 0.13 else "longer p, less leakage"
 
 
-def sizes_table(sizes):
+def sizes_table(sizes, figures):
     rows = [
-        "| Device | Type | W (um) | L (um) | Role | Threshold mapping |",
-        "|---|---|---|---|---|---|",
+        "| Device | Type | W (um) | L (um) | Role | Vt at tt 27 C (V) | Ioff at tt 27 C (pA/um) | Mapping |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for name, kind, _, _, _, role in DEVICES:
         width, length = sizes[name]
-        mapping = threshold_mapping(name, kind, length)
-        rows.append(f"| {name} | {kind} | {width:.2f} | {length:.2f} | {role} | {mapping} |")
+        vt, off = figures[("nmos" if kind == "n" else "pmos", round(length * 1000))]
+        rows.append(
+            f"| {name} | {kind} | {width:.2f} | {length:.2f} | {role} | {vt:.3f} | {off:.3g} | "
+            f"{threshold_mapping(kind, length)} |"
+        )
+    return "\n".join(rows)
+
+
+def summary_table(table, pulses):
+    rows = [
+        "| Corner | Pulse (ns) | hsnm (mV) | Least mode | wm1 (mV) | wm0 (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in table:
+        least = min(SNM_MODES, key=lambda key: bound(table, corner, key))
+        rows.append(
+            f"| {corner} | {pulses[corner]:.0f} | {bound(table, corner, 'hsnm'):.1f} | {SNM_MODES[least]} | "
+            f"{bound(table, corner, 'wm1'):.1f} | {bound(table, corner, 'wm0'):.1f} |"
+        )
     return "\n".join(rows)
 
 
 def results_tables(table, pulses):
-    figures = [
-        ("snm_hold", "Hold SNM"),
-        ("snm_row", "Row half-select SNM"),
-        ("snm_column_bl0", "Column half-select SNM, BL at 0"),
-        ("snm_column_bl1", "Column half-select SNM, BL at VDD"),
-        ("hsnm", "hsnm, least of the above"),
+    figures = [(key, f"SNM, {mode}") for key, mode in SNM_MODES.items()] + [
+        ("hsnm", "hsnm, least of the four"),
         ("wm1", "wm1"),
         ("wm0", "wm0"),
     ]
     header = "| Corner | Pulse (ns) | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Least sample (mV) |"
-    out = []
+    out = [summary_table(table, pulses), ""]
     for key, title in figures:
         out += [f"### {title}", "", header, "|---|---|---|---|---|---|"]
         for corner in table:
             values = [results[key] for results in table[corner].values()]
-            mean, sigma, bound = statistics(values)
+            mean, sigma, lower = statistics(values)
             out.append(
-                f"| {corner} | {pulses[corner]:.0f} | {mean:.1f} | {sigma:.1f} | {bound:.1f} | {min(values):.1f} |"
+                f"| {corner} | {pulses[corner]:.0f} | {mean:.1f} | {sigma:.1f} | {lower:.1f} | {min(values):.1f} |"
             )
         out.append("")
     cpu = [results["cpu"] for corner in table for results in table[corner].values()]
@@ -392,51 +515,99 @@ def results_tables(table, pulses):
     return "\n".join(out)
 
 
-def write_doc(sizes, table, pulses, command):
-    text = DOC.read_text() if DOC.exists() else "# Bit cell sizing\n\n## Sizes\n\n## Results\n"
-    sizes_block = sizes_table(sizes) + "\n"
-    results_block = results_tables(table, pulses) + f"\nThe tables were made with `{command}`.\n"
-    text = replace_section(text, "Sizes", sizes_block)
-    text = replace_section(text, "Results", results_block)
+def alternatives_table(sets, tables):
+    rows = [
+        "| Set | Change from the chosen sizes | hsnm (mV) | Corner | wm1 (mV) | Corner | wm0 (mV) | Corner |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, (change, _) in sets.items():
+        table = tables[name]
+        cells = []
+        for key in ("hsnm", "wm1", "wm0"):
+            worst = min(table, key=lambda corner: bound(table, corner, key))
+            cells += [f"{bound(table, worst, key):.1f}", worst]
+        rows.append(f"| {name} | {change} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def write_doc(sections):
+    text = DOC.read_text() if DOC.exists() else "# Bit cell sizing\n"
+    for heading, body in sections.items():
+        text = replace_section(text, heading, body)
     DOC.write_text(text)
 
 
 def replace_section(text, heading, body):
+    """Replace a section's tables and what follows them, keeping the prose above the first table."""
     pattern = re.compile(rf"(^## {heading}\n)(.*?)(?=^## |\Z)", re.S | re.M)
     lead = re.search(pattern, text)
-    keep = ""
-    if lead:
-        note = lead.group(2).split("\n| ")[0].split("\n### ")[0]
-        keep = note.strip() + "\n\n" if note.strip() else ""
+    if not lead:
+        return text.rstrip("\n") + f"\n\n## {heading}\n\n{body}\n"
+    note = lead.group(2).split("\n| ")[0].split("\n### ")[0]
+    keep = note.strip() + "\n\n" if note.strip() else ""
     return re.sub(pattern, lambda match: match.group(1) + "\n" + keep + body + "\n", text)
+
+
+def report(table):
+    for corner in table:
+        row = [corner]
+        for key in ("hsnm", *SNM_MODES, "wm1", "wm0"):
+            mean, sigma, lower = statistics([r[key] for r in table[corner].values()])
+            row.append(f"{key} {mean:.1f}/{sigma:.1f}/{lower:.1f}")
+        print("  ".join(row))
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m oshen_tile.studies.bitcell_sizing")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--samples", type=int, default=16, help="0 runs the nominal models")
     parser.add_argument("--pulse", type=float, help="write pulse width in ns at every corner")
+    parser.add_argument(
+        "--alternatives",
+        nargs="*",
+        metavar="NAME",
+        help="run the chosen sizes and these alternative sets, all of them if none is named: "
+        + ", ".join(ALTERNATIVES),
+    )
     parser.add_argument("--no-doc", action="store_true")
     args = parser.parse_args()
 
     pulses = {corner: args.pulse for corner in CORNERS} if args.pulse else PULSE_NS
-
     samples = list(range(1, args.samples + 1)) if args.samples else [0]
-    started = time.time()
-    table = run_all(SIZES, args.corners, samples, pulses)
-    for corner in args.corners:
-        row = [corner]
-        for key in ("snm_hold", "snm_row", "snm_column_bl0", "snm_column_bl1", "wm1", "wm0"):
-            mean, sigma, bound = statistics([r[key] for r in table[corner].values()])
-            row.append(f"{key} {mean:.1f}/{sigma:.1f}/{bound:.1f}")
-        print("  ".join(row))
-    cpu = [r["cpu"] for c in table for r in table[c].values()]
-    print(f"runs {len(cpu)}, cpu mean {np.mean(cpu):.2f} s, max {max(cpu):.2f} s, wall {time.time() - started:.1f} s")
+    command = " ".join(["python -m oshen_tile.studies.bitcell_sizing", *sys.argv[1:]])
+    document = not args.no_doc and args.samples
 
-    if not args.no_doc and args.samples:
-        command = "python -m oshen_tile.studies.bitcell_sizing " + " ".join(sys.argv[1:])
-        write_doc(SIZES, table, pulses, command.strip())
+    started = time.time()
+    if args.alternatives is None:
+        table = run_all(SIZES, args.corners, samples, pulses)
+        report(table)
+        cpu = [r["cpu"] for c in table for r in table[c].values()]
+        print(f"runs {len(cpu)}, cpu mean {np.mean(cpu):.2f} s, max {max(cpu):.2f} s, wall {time.time() - started:.1f} s")
+        if document:
+            write_doc({
+                "Sizes": sizes_table(SIZES, device_figures())
+                + f"\n\nThe table was made with `{command}`, which runs the threshold bench at tt, 27 C for the Vt and Ioff columns.\n",
+                "Results": results_tables(table, pulses) + f"\nThe tables were made with `{command}`.\n",
+            })
+        return
+
+    unknown = [name for name in args.alternatives if name not in ALTERNATIVES]
+    if unknown:
+        parser.error(f"unknown alternative {', '.join(unknown)}")
+    names = args.alternatives or list(ALTERNATIVES)
+    sets = {"chosen": ("none", SIZES), **{name: ALTERNATIVES[name] for name in names}}
+    tables = {}
+    for name, (_, sizes) in sets.items():
+        print(name)
+        tables[name] = run_all(sizes, args.corners, samples, pulses, BUILD / name)
+        report(tables[name])
+    print(f"wall {time.time() - started:.1f} s")
+    if document:
+        write_doc({"Alternatives": alternatives_table(sets, tables) + f"\n\nThe table was made with `{command}`.\n"})
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except StudyError as error:
+        sys.exit(f"bit cell sizing failed: {error}")

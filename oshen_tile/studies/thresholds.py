@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from oshen_tile.studies.bitcell_sizing import ALTERNATIVES, COLUMNS, DEVICES as CELL_DEVICES, SIZES
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "thresholds.sp"
 BUILD = ROOT / "build" / "studies" / "thresholds"
@@ -25,6 +27,7 @@ CURRENT_PER_SQUARE = 100e-9
 WORKERS = 3
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PAPER_VT_RATIO = 1.3
+PAPER_HIGH_VT = ("MP1", "MN1", "MP2", "MN2", "MDR")
 
 NOISE = (
     re.compile(r"Note: No compatibility mode selected!"),
@@ -214,6 +217,18 @@ def run_study(build=BUILD):
 
 # MAPPING
 
+def cell_length(name):
+    return round(SIZES[name][1] * 1000)
+
+
+def cell_names(kind, length_nm):
+    return [name for name, device_kind, *_ in CELL_DEVICES if device_kind == kind and cell_length(name) == length_nm]
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def mapping(results):
     nominal = results[Corner("tt", 27)]
 
@@ -223,55 +238,63 @@ def mapping(results):
     def ioff(device, length, figures=nominal):
         return figures[device, length][1]
 
-    high_n = max(LENGTHS_NM, key=lambda length: vt("nmos", length))
-    goal = vt("nmos", high_n) / PAPER_VT_RATIO
-    regular_n = min(LENGTHS_NM, key=lambda length: abs(vt("nmos", length) - goal))
-    n_leak_ratio = ioff("nmos", regular_n) / ioff("nmos", high_n)
-
-    # The pull-ups take the shortest length that cuts leakage at least as much as
-    # the nMOS pair differs, since a longer pMOS does not raise its threshold.
-    regular_p = min(LENGTHS_NM)
-    candidates = [
-        length for length in LENGTHS_NM
-        if ioff("pmos", regular_p) / ioff("pmos", length) >= n_leak_ratio
-    ]
-    if not candidates:
-        raise StudyError("no pMOS length cuts leakage as much as the nMOS mapping")
-    high_p = candidates[0]
-
     def spread(function):
         numbers = {corner: function(figures) for corner, figures in results.items()}
         low = min(numbers, key=numbers.get)
         high = max(numbers, key=numbers.get)
         return (low, numbers[low]), (high, numbers[high])
 
-    shorter = [length for length in LENGTHS_NM if length < regular_n]
-    neighbour = shorter[-1] if shorter else None
+    short_n, access_n, long_n = cell_length("MN2"), cell_length("MAR"), cell_length("MAW")
+    short_p, feedback_p = cell_length("MP1"), cell_length("MNP")
+    long_p = round(ALTERNATIVES["long_pull_ups"][1]["MP1"][1] * 1000)
+    goal = vt("nmos", short_n) / PAPER_VT_RATIO
+    paper_n = min(LENGTHS_NM, key=lambda length: abs(vt("nmos", length) - goal))
 
     return {
-        "high_n": high_n,
-        "regular_n": regular_n,
+        "short_n": short_n,
+        "access_n": access_n,
+        "long_n": long_n,
+        "short_p": short_p,
+        "feedback_p": feedback_p,
+        "long_p": long_p,
         "goal": goal,
-        "vt_high_n": vt("nmos", high_n),
-        "vt_regular_n": vt("nmos", regular_n),
-        "vt_ratio": vt("nmos", high_n) / vt("nmos", regular_n),
-        "neighbour_n": neighbour,
-        "neighbour_ratio": vt("nmos", high_n) / vt("nmos", neighbour) if neighbour else None,
-        "vt_ratio_spread": spread(lambda figures: vt("nmos", high_n, figures) / vt("nmos", regular_n, figures)),
-        "n_leak_ratio": n_leak_ratio,
-        "n_leak_spread": spread(lambda figures: ioff("nmos", regular_n, figures) / ioff("nmos", high_n, figures)),
-        "n_longest_leaks_more": all(
-            ioff("nmos", max(LENGTHS_NM), figures) > ioff("nmos", high_n, figures) for figures in results.values()
-        ),
-        "high_p": high_p,
-        "regular_p": regular_p,
-        "ioff_regular_p": ioff("pmos", regular_p),
-        "ioff_high_p": ioff("pmos", high_p),
-        "vt_regular_p": vt("pmos", regular_p),
-        "vt_high_p": vt("pmos", high_p),
-        "p_saving": ioff("pmos", regular_p) / ioff("pmos", high_p),
-        "p_saving_spread": spread(lambda figures: ioff("pmos", regular_p, figures) / ioff("pmos", high_p, figures)),
+        "paper_n": paper_n,
+        "vt_paper_n": vt("nmos", paper_n),
+        "vt_short_n": vt("nmos", short_n),
+        "vt_access_n": vt("nmos", access_n),
+        "vt_long_n": vt("nmos", long_n),
+        "access_ratio": vt("nmos", short_n) / vt("nmos", access_n),
+        "access_ratio_spread": spread(lambda figures: vt("nmos", short_n, figures) / vt("nmos", access_n, figures)),
+        "long_ratio": vt("nmos", short_n) / vt("nmos", long_n),
+        "long_ratio_spread": spread(lambda figures: vt("nmos", short_n, figures) / vt("nmos", long_n, figures)),
+        "n_leak_access": ioff("nmos", access_n) / ioff("nmos", short_n),
+        "n_leak_long": ioff("nmos", long_n) / ioff("nmos", short_n),
+        "n_leak_spread": spread(lambda figures: ioff("nmos", long_n, figures) / ioff("nmos", short_n, figures)),
+        "vt_short_p": vt("pmos", short_p),
+        "vt_feedback_p": vt("pmos", feedback_p),
+        "vt_long_p": vt("pmos", long_p),
+        "ioff_short_p": ioff("pmos", short_p),
+        "ioff_feedback_p": ioff("pmos", feedback_p),
+        "ioff_long_p": ioff("pmos", long_p),
+        "p_saving": ioff("pmos", short_p) / ioff("pmos", long_p),
+        "p_saving_spread": spread(lambda figures: ioff("pmos", short_p, figures) / ioff("pmos", long_p, figures)),
     }
+
+
+def cell_table(results):
+    nominal = results[Corner("tt", 27)]
+    partners = {name: [other for other in names if other != name] for names in COLUMNS.values() for name in names}
+    lines = [
+        "| Device | Paper's class | Shares its length with | L (µm) | Vt at tt 27 °C (V) | Ioff at tt 27 °C (pA/µm) |",
+        "| --- | --- | --- | ---: | ---: | ---: |",
+    ]
+    for name, kind, *_ in CELL_DEVICES:
+        length = cell_length(name)
+        vt, off = nominal["nmos" if kind == "n" else "pmos", length]
+        paper = "high Vt" if name in PAPER_HIGH_VT else "regular Vt"
+        shared = listed(partners[name]) if partners.get(name) else "none"
+        lines.append(f"| {name} | {paper} | {shared} | {microns(length)} | {vt:.3f} | {picoamps(off)} |")
+    return "\n".join(lines)
 
 
 # DOCUMENT
@@ -316,25 +339,19 @@ def render(results):
             f"| {microns(length)} | {n_vt:.3f} | {picoamps(n_off)} | {p_vt:.3f} | {picoamps(p_off)} |"
         )
 
-    if choice["n_longest_leaks_more"]:
-        longest = (f"The {microns(LENGTHS_NM[-1])} µm nMOS leaks more than the {microns(choice['high_n'])} µm one "
-                   "at every corner, so no longer nMOS can stand in for a high-Vt device.")
-    else:
-        longest = (f"The {microns(LENGTHS_NM[-1])} µm nMOS leaks less than the {microns(choice['high_n'])} µm one "
-                   "at some corners.")
     def spread(key, digits):
         (low, low_value), (high, high_value) = choice[key]
         return f"{low_value:.{digits}f} ({low.process}, {low.temperature} °C) to {high_value:.{digits}f} ({high.process}, {high.temperature} °C)"
 
     if choice["p_saving_spread"][0][0].temperature == min(TEMPERATURES):
-        cold = "\nIt is smallest in the cold, where the pMOS off current settles on a floor that length hardly changes."
+        cold = "\nThe saving is smallest in the cold, where the pMOS off current settles on a floor that length hardly changes."
     else:
         cold = ""
-    if choice["neighbour_n"] and choice["neighbour_n"] != choice["high_n"]:
-        bracket = (f"\nThe next shorter length, {microns(choice['neighbour_n'])} µm, "
-                   f"gives a ratio of {choice['neighbour_ratio']:.2f}.")
+    access_names = listed(cell_names("n", choice["access_n"]))
+    if choice["access_n"] == choice["paper_n"]:
+        access = f"{access_names} takes that length and so keeps the paper's regular threshold."
     else:
-        bracket = ""
+        access = f"{access_names} is at {microns(choice['access_n'])} µm ({choice['vt_access_n']:.3f} V)."
     n_vt = [nominal["nmos", length][0] for length in LENGTHS_NM]
     n_off = [nominal["nmos", length][1] for length in LENGTHS_NM]
     p_off = [nominal["pmos", length][1] for length in LENGTHS_NM]
@@ -388,25 +405,27 @@ Ioff in pA/µm, columns are process and temperature in °C.
 The 9T cell of "Design and Iso-Area Vmin Analysis of 9T Subthreshold SRAM With Bit-Interleaving Scheme in 65-nm CMOS" (section II) uses high-Vt devices for MP1, MN1, MP2, MN2 and MDR to cut leakage, and regular-Vt devices for the access devices MAR and MAW and for the feedback pass gate MNP and MNN to keep write margin and HSNM.
 Its high-Vt devices have 1.3 times the threshold of the regular ones.
 SG13G2 offers one threshold flavour, so we map by channel length.
+In the cell only MP2 and MN2 share one straight poly gate, and so one length.
+The gate of MP1 joins the wider gate of MN1 through a poly bridge, so those two may differ, and the other devices have gates of their own.
+The lengths below are those of the bit-cell sizing note (docs/bitcell_sizing.md), which sets them from write margin and hold margin at all corners.
 
-| Paper's class | nMOS | L (µm) | pMOS | L (µm) |
-| --- | --- | ---: | --- | ---: |
-| High Vt | MN1, MN2, MDR | {microns(choice["high_n"])} | MP1, MP2 | {microns(choice["high_p"])} |
-| Regular Vt | MAR, MAW, MNN | {microns(choice["regular_n"])} | MNP | {microns(choice["regular_p"])} |
+{cell_table(results)}
 
-For the nMOS, L = {microns(choice["high_n"])} µm has the highest threshold ({choice["vt_high_n"]:.3f} V) and the least leakage, so the high-Vt nMOS map to it.
-A regular-Vt nMOS should sit near {choice["goal"]:.3f} V, 1/1.3 of that threshold, and L = {microns(choice["regular_n"])} µm comes closest with {choice["vt_regular_n"]:.3f} V.
-The ratio of the two thresholds is {choice["vt_ratio"]:.2f} at tt, 27 °C and ranges from {spread("vt_ratio_spread", 2)} over the 15 corners.{bracket}
-The regular-Vt nMOS leaks {choice["n_leak_ratio"]:.1f} times as much per µm as the high-Vt one at tt, 27 °C, and from {spread("n_leak_spread", 1)} over corners.
-{longest}
+{listed(cell_names("n", choice["short_n"]))} are at {microns(choice["short_n"])} µm, where the nMOS threshold is highest ({choice["vt_short_n"]:.3f} V) and the leakage least, so they keep the paper's high threshold.
+The paper's ratio of 1.3 would place the regular-Vt nMOS near {choice["goal"]:.3f} V, which is L = {microns(choice["paper_n"])} µm ({choice["vt_paper_n"]:.3f} V).
+{access}
+{listed(cell_names("n", choice["long_n"]))} are at {microns(choice["long_n"])} µm, where the threshold is {choice["vt_long_n"]:.3f} V, so they are low-threshold, strong devices.
+MAW takes the longer channel because a 1 is written through MAR and MAW in series, and a longer MAW passes a higher level.
+MN1 is a high-Vt device in the paper. Its bridged gate lets it take a length of its own, and the long, wide channel makes it a strong pull-down, which lowers the switching point of inverter 1 and helps writing 1.
+The ratio of the {microns(choice["short_n"])} µm nMOS threshold to the {microns(choice["access_n"])} µm one is {choice["access_ratio"]:.2f} at tt, 27 °C and ranges from {spread("access_ratio_spread", 2)} over the 15 corners.
+Against the {microns(choice["long_n"])} µm nMOS it is {choice["long_ratio"]:.2f}, and from {spread("long_ratio_spread", 2)}.
+The {microns(choice["access_n"])} µm and {microns(choice["long_n"])} µm nMOS leak {choice["n_leak_access"]:.1f} and {choice["n_leak_long"]:.1f} times as much per µm as the {microns(choice["short_n"])} µm one at tt, 27 °C, and the {microns(choice["long_n"])} µm one from {spread("n_leak_spread", 1)} over corners.
 
-For the pMOS, the threshold changes little with length ({choice["vt_regular_p"]:.3f} V at {microns(choice["regular_p"])} µm, {choice["vt_high_p"]:.3f} V at {microns(choice["high_p"])} µm), but the off current falls with the longer channel.
-We give the high-Vt pull-ups the shortest length that cuts their leakage at least as much as the nMOS mapping separates its two classes.
-That is L = {microns(choice["high_p"])} µm, which leaks {picoamps(choice["ioff_high_p"])} pA/µm against {picoamps(choice["ioff_regular_p"])} pA/µm at {microns(choice["regular_p"])} µm, a saving of {choice["p_saving"]:.1f} times at tt, 27 °C.
-Over corners the saving ranges from {spread("p_saving_spread", 1)}.{cold}
-The pMOS of the feedback pass gate, MNP, is regular-Vt and stays at the minimum length of {microns(choice["regular_p"])} µm.
-
-This is the threshold-based recommendation. The bit cell's final lengths are set in the bit-cell sizing note, which also weighs area and drive strength.
+{listed(cell_names("p", choice["short_p"]))} are at {microns(choice["short_p"])} µm and {listed(cell_names("p", choice["feedback_p"]))} at {microns(choice["feedback_p"])} µm.
+The pMOS threshold changes little with length ({choice["vt_short_p"]:.3f} V at {microns(choice["short_p"])} µm, {choice["vt_feedback_p"]:.3f} V at {microns(choice["feedback_p"])} µm, {choice["vt_long_p"]:.3f} V at {microns(choice["long_p"])} µm), but the off current falls with the longer channel, from {picoamps(choice["ioff_short_p"])} pA/µm at {microns(choice["short_p"])} µm to {picoamps(choice["ioff_feedback_p"])} pA/µm at {microns(choice["feedback_p"])} µm and {picoamps(choice["ioff_long_p"])} pA/µm at {microns(choice["long_p"])} µm, all at tt, 27 °C.
+A {microns(choice["long_p"])} µm pull-up would leak {choice["p_saving"]:.1f} times less than a {microns(choice["short_p"])} µm one at tt, 27 °C, and from {spread("p_saving_spread", 1)} times less over corners.{cold}
+MP1 and MNP are nevertheless short, because the pMOS row must leave room for MDR beside the n-well within the cell area of 16 µm².
+MP2 is a high-Vt device in the paper but stays at {microns(cell_length("MP2"))} µm, because it shares its straight poly gate with MN2.
 """
 
 

@@ -10,6 +10,12 @@ from oshen_tile.tech import kit  # noqa: E402
 from oshen_tile.templates.variants import Variant, check  # noqa: E402
 
 DROPPED = {(51, 0), (63, 0)}  # HeatTrans and TEXT markers carry nothing that DRC or LVS reads
+
+# The ntap1 PCell draws nBuLay under the tap, which sets a 1 um minimum width and keeps unrelated
+# N+ 1 um away. We drop it and keep the tap as N+ active in the n-well, the form the kit's own
+# standard cells use as a well tie.
+DROPPED |= {(32, 0)}
+PIN_PURPOSE = 2
 ACTIV, POLY, METAL1 = (1, 0), (5, 0), (8, 0)
 
 
@@ -31,7 +37,7 @@ def flatten_clean(layout, cell):
     cell.flatten(True)
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if (info.layer, info.datatype) in DROPPED:
+        if (info.layer, info.datatype) in DROPPED or info.datatype == PIN_PURPOSE:
             cell.shapes(index).clear()
         else:
             for shape in list(cell.shapes(index).each()):

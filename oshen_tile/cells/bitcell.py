@@ -1,0 +1,376 @@
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Instance, Pin, Rect
+
+from oshen_tile.studies.bitcell_sizing import DEVICES, SIZES
+from oshen_tile.tech import grids
+from oshen_tile.templates.variants import device
+
+LIBRARY = "oshen_tile"
+PORTS = ["BL", "WL", "WWL", "WWLb", "VVSS", "Q", "QB", "VDD", "VSS"]
+
+# CELL FRAME
+# The rows sit 120 nm above the first plan so that the substrate tap's pSD keeps 0.3 um from every nMOS gate
+RAISE = 120
+LEFT, RIGHT = -255, 4105
+BOTTOM, TOP = 0, 2915 + RAISE
+
+# ROWS
+N_TOP = 960 + RAISE                   # tops of the nMOS chain
+P_BOTTOM = 1845 + RAISE               # bottom of the pMOS chain and of MDR
+N_WELL = (LEFT, 1400 + RAISE, 2610, TOP + 390)
+
+# ROUTING LEVELS
+QB_TRACK = 1220 + RAISE               # Metal1, QB gate to QB
+Q_TRACK = 1585 + RAISE                # Metal1, Q gate to Q
+PAD_ROW = 2455 + RAISE                # Metal1, gate contacts above the pMOS chain
+WWLB_LINE = 1000 + RAISE              # Metal3 row lines
+WL_LINE = 1410 + RAISE
+VVSS_LINE = 1950 + RAISE
+QB_LINE = 2455 + RAISE                # Metal3, QB to the gate of MDR
+
+GATE_PAD = 1290 + RAISE          # Metal1, access gate contacts between the chains
+BL_STACK = 440 + RAISE
+
+# COLUMN LINES
+WWL_COLUMN = 2760             # Metal2
+BL_COLUMN = 3850              # Metal4
+
+WL_CONTACT = 3600              # off the gate centre, to clear X
+CONTACT = 160
+VIA = 190
+
+
+class CellError(ValueError):
+    pass
+
+
+# DEVICES
+# name: template kind, origin of the active box, source net, drain net
+PLACEMENT = {
+    "MN1": ("n", (-150, N_TOP - 600), "QB", "VSS"),
+    "MN2": ("n", (730, N_TOP - 450), "VSS", "QI"),
+    "MNN": ("n", (1300, N_TOP - 600), "QI", "Q"),
+    "MAW": ("n", (2180, N_TOP - 600), "Q", "X"),
+    "MAR": ("n", (3060, N_TOP - 600), "X", "BL"),
+    "MP1": ("p", (160, P_BOTTOM), "QB", "VDD"),
+    "MP2": ("p", (730, P_BOTTOM), "VDD", "QI"),
+    "MNP": ("p", (1300, P_BOTTOM), "QI", "Q"),
+    "MDR": ("n", (3060, P_BOTTOM), "X", "VVSS"),
+}
+TAPS = {
+    "TAPN": ("ptap1", (0.72, 0.30), (1000, -150)),
+    "TAPP": ("ntap1", (0.78, 0.30), (490, TOP - 150)),
+}
+
+
+def variant_name(name):
+    width, length = SIZES[name]
+    kind = {device_name: kind for device_name, kind, *_ in DEVICES}[name]
+    return device("pmos" if kind == "p" else "nmos", width, length).name
+
+
+def tap_name(tap):
+    pcell, (width, length), _ = TAPS[tap]
+    return device(pcell, width, length).name
+
+
+def variants():
+    chosen = {variant_name(name): device_of(name) for name in PLACEMENT}
+    for tap in TAPS:
+        pcell, (width, length), _ = TAPS[tap]
+        variant = device(pcell, width, length)
+        chosen[variant.name] = variant
+    return list(chosen.values())
+
+
+def device_of(name):
+    width, length = SIZES[name]
+    kind = {device_name: kind for device_name, kind, *_ in DEVICES}[name]
+    return device("pmos" if kind == "p" else "nmos", width, length)
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, name, templates):
+        self.design = Design(name=name, libname=LIBRARY)
+        self.templates = templates
+        self.grid = grids.placement()
+        self.count = 0
+
+    def place(self, name, template_name, origin, transform="R0"):
+        if template_name not in self.templates:
+            raise CellError(f"{self.design.cellname}: no template {template_name}; cut it first")
+        template = self.templates[template_name]
+        instance = template.generate(name=name, transform=transform)
+        position = self.grid.mn([grids.snap(origin[0]), grids.snap(origin[1])])
+        self.design.place(instance, self.grid, position)
+        return instance
+
+    def rect(self, layer, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            grids.snap(value)
+        if x1 <= x0 or y1 <= y0:
+            raise CellError(f"{self.design.cellname}: a {layer} shape of no area at {x0}, {y0}, {x1}, {y1}")
+        self.count += 1
+        self.design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], name=f"r{self.count}"))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net, name=f"pin_{net}"))
+
+    def poly_contact(self, x, y):
+        self.square("Cont", x, y, CONTACT)
+
+    def stack(self, x, y, top, pad_width=500, pad_height=290):
+        """Vias from Metal1 up to the top metal at one point, with landing pads."""
+        levels = ["Metal1", "Metal2", "Metal3", "Metal4"]
+        cuts = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}
+        for metal in levels[1:levels.index(top) + 1]:
+            self.square(cuts[metal], x, y, VIA)
+            if metal != top:
+                self.rect(metal, x - pad_width // 2, y - pad_height // 2, x + pad_width // 2, y + pad_height // 2)
+
+
+# LAYOUT
+def layout(templates):
+    drawing = Drawing("bitcell_9t", templates)
+    instances = {}
+    for name, (_, origin, _, _) in PLACEMENT.items():
+        instances[name] = drawing.place(name, variant_name(name), origin)
+    for tap, (_, _, origin) in TAPS.items():
+        drawing.place(tap, tap_name(tap), origin)
+    contacts = {name: source_drain(instance) for name, instance in instances.items()}
+
+    wells(drawing)
+    mdr_gate = gates(drawing, instances)
+    storage(drawing, contacts)
+    access(drawing, contacts, mdr_gate)
+    supplies(drawing, contacts)
+    lines(drawing)
+    labels(drawing)
+    return drawing.design
+
+
+def source_drain(instance):
+    """Centres of the source and drain contacts, from the template's Metal1 pins."""
+    centres = {}
+    for terminal in ("S", "D"):
+        xy = np.asarray(instance.pins[terminal].xy)
+        centres[terminal] = (int(xy[:, 0].mean()), int(xy[:, 1].mean()))
+    return centres
+
+
+def wells(drawing):
+    drawing.rect("NWell", *N_WELL)
+
+
+def gate_box(instance):
+    xy = np.asarray(instance.pins["G"].xy)
+    return int(xy[:, 0].min()), int(xy[:, 1].min()), int(xy[:, 0].max()), int(xy[:, 1].max())
+
+
+def gates(drawing, instances):
+    # Q gate: MP1 sits inside the wider MN1 gate, joined by a bridge
+    mp1 = gate_box(instances["MP1"])
+    mn1 = gate_box(instances["MN1"])
+    drawing.rect("GatPoly", mp1[0], mn1[3], mp1[2], mp1[1])
+    q_gate = (mp1[0] + mp1[2]) // 2
+    drawing.rect("GatPoly", q_gate - 150, Q_TRACK - 150, q_gate + 150, Q_TRACK + 150)
+    drawing.poly_contact(q_gate, Q_TRACK)
+
+    # QB gate: MP2 and MN2 on one column
+    mp2 = gate_box(instances["MP2"])
+    mn2 = gate_box(instances["MN2"])
+    drawing.rect("GatPoly", mp2[0], mn2[3], mp2[2], mp2[1])
+    qb_gate = (mp2[0] + mp2[2]) // 2
+    drawing.rect("GatPoly", qb_gate - 150, QB_TRACK - 150, qb_gate + 150, QB_TRACK + 150)
+    drawing.poly_contact(qb_gate, QB_TRACK)
+
+    # WWLb on MNN, contacted below the pMOS chain
+    mnn = gate_box(instances["MNN"])
+    drawing.rect("GatPoly", mnn[0], mnn[3], mnn[2], QB_TRACK + 150)
+    drawing.poly_contact(1890, QB_TRACK)
+
+    # WWL on MNP, contacted above the pMOS chain
+    mnp = gate_box(instances["MNP"])
+    mnp_centre = (mnp[0] + mnp[2]) // 2
+    drawing.rect("GatPoly", mnp_centre - 150, P_BOTTOM + 370, mnp_centre + 150, PAD_ROW + 150)
+    drawing.poly_contact(mnp_centre, PAD_ROW)
+
+    # WWL on MAW and WL on MAR, contacted between the chains
+    maw = gate_box(instances["MAW"])
+    drawing.rect("GatPoly", maw[0], maw[3], maw[2], GATE_PAD + 150)
+    drawing.poly_contact(WWL_COLUMN, GATE_PAD)
+    mar = gate_box(instances["MAR"])
+    drawing.rect("GatPoly", mar[0], mar[3], mar[2], GATE_PAD + 150)
+    drawing.rect("GatPoly", WL_CONTACT - 150, GATE_PAD - 150, WL_CONTACT + 150, GATE_PAD + 150)
+    drawing.poly_contact(WL_CONTACT, GATE_PAD)
+
+    # QB on MDR, contacted above it
+    mdr = gate_box(instances["MDR"])
+    mdr_centre = (mdr[0] + mdr[2]) // 2
+    drawing.rect("GatPoly", mdr_centre - 150, P_BOTTOM + 370, mdr_centre + 150, P_BOTTOM + 730)
+    drawing.poly_contact(mdr_centre, P_BOTTOM + 580)
+    return mdr_centre
+
+
+def storage(drawing, contacts):
+    qb_n = contacts["MN1"]["S"]
+    qb_p = contacts["MP1"]["S"]
+    q_n = contacts["MNN"]["D"]
+    q_p = contacts["MNP"]["D"]
+    qi_n = contacts["MN2"]["D"]
+    qi_p = contacts["MP2"]["D"]
+
+    # QB: both drains, the QB gate, and up to the MDR jumper
+    drawing.rect("Metal1", qb_n[0] - 80, N_TOP - 100, qb_n[0] + 80, P_BOTTOM + 280)
+    drawing.rect("Metal1", qb_n[0] - 80, P_BOTTOM + 20, qb_p[0] + 80, P_BOTTOM + 280)
+    drawing.rect("Metal1", qb_n[0] - 80, QB_TRACK - 80, 1315, QB_TRACK + 80)
+    drawing.rect("Metal1", qb_p[0] - 150, P_BOTTOM + 20, qb_p[0] + 150, QB_LINE + 150)
+    drawing.stack(qb_p[0], QB_LINE, "Metal3")
+
+    # Q: the Q gate to both drains
+    drawing.rect("Metal1", 465, Q_TRACK - 80, q_n[0] + 80, Q_TRACK + 80)
+    drawing.rect("Metal1", q_n[0] - 80, N_TOP - 100, q_n[0] + 80, Q_TRACK + 80)
+    drawing.rect("Metal1", q_p[0] - 80, Q_TRACK - 80, q_p[0] + 80, P_BOTTOM + 100)
+
+    # QI: the Metal2 jumper between the chains
+    drawing.rect("Metal1", qi_n[0] - 105, qi_n[1] - 220, qi_n[0] + 105, qi_n[1] + 220)
+    drawing.rect("Metal1", qi_p[0] - 140, P_BOTTOM + 5, qi_p[0] + 140, P_BOTTOM + 330)
+    for x, y in (qi_n, qi_p):
+        drawing.square("Via1", x, y, VIA)
+    drawing.rect("Metal2", qi_n[0] - 100, qi_n[1] - 145, qi_n[0] + 100, qi_p[1] + 145)
+
+
+def access(drawing, contacts, mdr_gate):
+    x_n = contacts["MAW"]["D"]
+    x_p = contacts["MDR"]["S"]
+    bl = contacts["MAR"]["D"]
+    vvss = contacts["MDR"]["D"]
+
+    # X: MAW and MAR to the read driver
+    drawing.rect("Metal1", x_n[0] - 80, N_TOP - 100, x_n[0] + 80, P_BOTTOM + 100)
+
+    # WWLb: MNN gate to its row line
+    drawing.rect("Metal1", 1740, N_TOP - 110, 2040, QB_TRACK + 80)
+    drawing.stack(1910, WWLB_LINE, "Metal3", pad_width=290, pad_height=500)
+
+    # WWL: MNP and MAW gates to the column line
+    drawing.rect("Metal1", 1670, PAD_ROW - 80, WWL_COLUMN + 150, PAD_ROW + 80)
+    drawing.rect("Metal1", WWL_COLUMN - 150, PAD_ROW - 105, WWL_COLUMN + 150, PAD_ROW + 105)
+    drawing.square("Via1", WWL_COLUMN, PAD_ROW, VIA)
+    drawing.rect("Metal1", WWL_COLUMN - 150, GATE_PAD - 150, WWL_COLUMN + 150, GATE_PAD + 150)
+    drawing.square("Via1", WWL_COLUMN, GATE_PAD, VIA)
+
+    # WL: MAR gate to its row line
+
+    drawing.rect("Metal1", WL_CONTACT - 130, GATE_PAD - 150, WL_CONTACT + 180, GATE_PAD + 150)
+    drawing.square("Via1", WL_CONTACT, GATE_PAD, VIA)
+    drawing.rect("Metal2", WL_CONTACT - 205, GATE_PAD - 145, WL_CONTACT + 205, WL_LINE + 145)
+    drawing.square("Via2", WL_CONTACT, WL_LINE, VIA)
+
+    # VVSS: read driver source to its row line
+    drawing.rect("Metal1", vvss[0] - 105, P_BOTTOM - 155, vvss[0] + 105, P_BOTTOM + 280)
+    # The pad runs to the cell edge and merges with the mirrored neighbour's on the same row line
+    drawing.stack(vvss[0], VVSS_LINE, "Metal3")
+    drawing.rect("Metal2", vvss[0], VVSS_LINE - 145, RIGHT, VVSS_LINE + 145)
+
+    # QB to the read driver gate
+    drawing.rect("Metal1", mdr_gate - 150, P_BOTTOM + 460, mdr_gate + 150, P_BOTTOM + 760)
+    drawing.stack(mdr_gate, QB_LINE, "Metal3")
+
+    # BL: MAR drain up to the column line
+    drawing.rect("Metal1", bl[0] - 105, BL_STACK - 150, bl[0] + 105, BL_STACK + 180)
+    drawing.stack(bl[0], BL_STACK, "Metal4", pad_width=290, pad_height=500)
+
+
+def supplies(drawing, contacts):
+    vss = contacts["MN1"]["D"]
+    vdd = contacts["MP1"]["D"]
+    drawing.rect("Metal1", LEFT, -130, RIGHT, 130)
+    drawing.rect("Metal1", vss[0] - 80, 0, vss[0] + 80, N_TOP - 100)
+    drawing.rect("Metal1", LEFT, TOP - 130, RIGHT, TOP + 130)
+    drawing.rect("Metal1", vdd[0] - 80, P_BOTTOM + 100, vdd[0] + 80, TOP)
+
+
+def lines(drawing):
+    drawing.rect("Metal2", WWL_COLUMN - 100, BOTTOM, WWL_COLUMN + 100, TOP)
+    drawing.rect("Metal4", BL_COLUMN - 100, BOTTOM, BL_COLUMN + 100, TOP)
+    drawing.rect("Metal3", LEFT, WWLB_LINE - 100, RIGHT, WWLB_LINE + 100)
+    drawing.rect("Metal3", LEFT, WL_LINE - 100, RIGHT, WL_LINE + 100)
+    drawing.rect("Metal3", LEFT, VVSS_LINE - 100, RIGHT, VVSS_LINE + 100)
+    drawing.rect("Metal3", 60, QB_LINE - 100, 3745, QB_LINE + 100)
+
+
+def labels(drawing):
+    drawing.pin("BL", "Metal4", BL_COLUMN - 100, TOP - 400, BL_COLUMN + 100, TOP - 200)
+    drawing.pin("WWL", "Metal2", WWL_COLUMN - 100, TOP - 300, WWL_COLUMN + 100, TOP - 100)
+    drawing.pin("WL", "Metal3", RIGHT - 300, WL_LINE - 100, RIGHT - 100, WL_LINE + 100)
+    drawing.pin("WWLb", "Metal3", RIGHT - 300, WWLB_LINE - 100, RIGHT - 100, WWLB_LINE + 100)
+    drawing.pin("VVSS", "Metal3", LEFT + 100, VVSS_LINE - 100, LEFT + 300, VVSS_LINE + 100)
+    drawing.pin("VDD", "Metal1", LEFT + 100, TOP - 100, LEFT + 300, TOP + 100)
+    drawing.pin("VSS", "Metal1", LEFT + 100, -100, LEFT + 300, 100)
+    drawing.pin("Q", "Metal1", 1000, Q_TRACK - 80, 1200, Q_TRACK + 80)
+    drawing.pin("QB", "Metal1", 400, QB_TRACK - 80, 600, QB_TRACK + 80)
+
+
+# NETLIST
+def netlist():
+    lines = [f".subckt bitcell_9t {' '.join(PORTS)}"]
+    for name, kind, drain, gate, source, _ in DEVICES:
+        width, length = SIZES[name]
+        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
+        bulk = "VDD" if kind == "p" else "VSS"
+        lines.append(f"X{name} {drain} {gate} {source} {bulk} {model} w={width:.2f}u l={length:.2f}u ng=1 m=1")
+    lines.append(".ends bitcell_9t")
+    return "\n".join(lines) + "\n"
+
+
+# ARRAY
+ARRAY_PORTS = ["BL0", "BL1", "WWL0", "WWL1", "WL0", "WL1", "WWLb0", "WWLb1", "VVSS0", "VVSS1", "VDD", "VSS"]
+
+
+def array_layout():
+    """Four cells, mirrored about the shared right edge and the shared top edge."""
+    design = Design(name="bitcell_9t_2x2", libname=LIBRARY)
+    placements = {
+        "X00": ((0, 0), "R0"),
+        "X01": ((2 * RIGHT, 0), "MY"),
+        "X10": ((0, 2 * TOP), "MX"),
+        "X11": ((2 * RIGHT, 2 * TOP), "R180"),
+    }
+    for name, (xy, transform) in placements.items():
+        design.append(Instance(xy=np.array(xy), libname=LIBRARY, cellname="bitcell_9t", name=name, transform=transform))
+    pins = {
+        "BL0": ("Metal4", BL_COLUMN, 2 * TOP - 300),
+        "BL1": ("Metal4", 2 * RIGHT - BL_COLUMN, 2 * TOP - 300),
+        "WWL0": ("Metal2", WWL_COLUMN, 2 * TOP - 200),
+        "WWL1": ("Metal2", 2 * RIGHT - WWL_COLUMN, 2 * TOP - 200),
+        "WL0": ("Metal3", RIGHT, WL_LINE),
+        "WL1": ("Metal3", RIGHT, 2 * TOP - WL_LINE),
+        "WWLb0": ("Metal3", RIGHT, WWLB_LINE),
+        "WWLb1": ("Metal3", RIGHT, 2 * TOP - WWLB_LINE),
+        "VVSS0": ("Metal3", LEFT + 200, VVSS_LINE),
+        "VVSS1": ("Metal3", LEFT + 200, 2 * TOP - VVSS_LINE),
+        "VDD": ("Metal1", LEFT + 200, TOP),
+        "VSS": ("Metal1", LEFT + 200, 0),
+    }
+    for net, (layer, x, y) in pins.items():
+        design.append(Pin(xy=np.array([[x - 100, y - 80], [x + 100, y + 80]]), layer=[layer, "pin"], netname=net, name=f"pin_{net}"))
+    # The second substrate rail carries the same name, so both pieces are labelled
+    design.append(Pin(xy=np.array([[LEFT + 100, 2 * TOP - 80], [LEFT + 300, 2 * TOP + 80]]), layer=["Metal1", "pin"], netname="VSS", name="pin_VSS_top"))
+    return design
+
+
+def array_netlist():
+    lines = [f".subckt bitcell_9t_2x2 {' '.join(ARRAY_PORTS)}"]
+    for row in (0, 1):
+        for column in (0, 1):
+            nets = [f"BL{column}", f"WL{row}", f"WWL{column}", f"WWLb{row}", f"VVSS{row}",
+                    f"Q_{row}{column}", f"QB_{row}{column}", "VDD", "VSS"]
+            lines.append(f"XC{row}{column} {' '.join(nets)} bitcell_9t")
+    lines.append(".ends bitcell_9t_2x2")
+    return "\n".join(lines) + "\n"

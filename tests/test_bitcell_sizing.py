@@ -1,0 +1,145 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from oshen_tile.studies import bitcell_sizing
+from oshen_tile.studies.bitcell_sizing import VDD, StudyError, snm
+
+FORCED = np.linspace(0.0, VDD, 401)
+
+
+def inverter(low, high):
+    """Read voltage of a piecewise-linear inverter that falls from VDD to 0 between low and high."""
+    return np.interp(FORCED, [0.0, low, high, VDD], [VDD, VDD, 0.0, 0.0])
+
+
+def butterfly(first, second):
+    return FORCED, inverter(*first), FORCED, inverter(*second)
+
+
+def write_sweep(path, forced, read):
+    np.savetxt(path, np.column_stack([forced, read]))
+
+
+# SNM ARITHMETIC
+
+def test_symmetric_lobes():
+    # Each lobe holds a square from the rail to the start of the transition, 0.3 V.
+    assert snm(*butterfly((0.3, 0.5), (0.3, 0.5))) == pytest.approx(0.300, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [((0.2, 0.4), (0.3, 0.5)), ((0.3, 0.5), (0.2, 0.4))])
+def test_unequal_lobes_give_the_lesser(first, second):
+    # With a gain of 4, the lobes are 0.2 + 0.1 / 5 and 0.3 + 0.1 / 5 V.
+    assert snm(*butterfly(first, second)) == pytest.approx(0.220, abs=1e-3)
+
+
+def test_curves_that_do_not_cross_raise():
+    # Two parallel lines 0.1 V apart leave no lobe at all.
+    with pytest.raises(StudyError, match="do not cross"):
+        snm(FORCED, VDD - FORCED, FORCED, VDD - 0.1 - FORCED)
+
+
+def test_curves_of_unequal_length_raise():
+    forced_q, read_qb, forced_qb, read_q = butterfly((0.3, 0.5), (0.3, 0.5))
+    with pytest.raises(StudyError, match="unequal"):
+        snm(forced_q, read_qb[:-1], forced_qb, read_q)
+
+
+# SWEEP FILES
+
+def test_missing_sweep_file_raises(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        bitcell_sizing.read_curve(tmp_path / "hold_q.txt")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "empty"),
+        ("0.0 0.8\n0.002 0.79x\n", "garbled"),
+        ("0.0\n0.002\n0.004\n", "two columns"),
+        ("0.0 0.8\n", "two columns"),
+        ("0.0 0.8\n0.002 nan\n0.004 0.79\n", "not finite"),
+    ],
+)
+def test_garbled_sweep_file_raises(tmp_path, text, message):
+    path = tmp_path / "hold_q.txt"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=message):
+        bitcell_sizing.read_curve(path)
+
+
+def test_truncated_sweep_file_raises(tmp_path):
+    path = tmp_path / "hold_q.txt"
+    write_sweep(path, FORCED[:200], inverter(0.3, 0.5)[:200])
+    with pytest.raises(StudyError, match="not 0 to"):
+        bitcell_sizing.read_curve(path)
+
+
+def test_evaluate_without_sweep_files_raises(tmp_path):
+    log = "\n".join(f"RESULT {name} = 0.5" for name in ("wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"))
+    with pytest.raises(StudyError, match="missing"):
+        bitcell_sizing.evaluate(tmp_path, log)
+
+
+def test_evaluate_without_write_result_raises(tmp_path):
+    for mode in bitcell_sizing.MODES:
+        write_sweep(tmp_path / f"{mode}_q.txt", FORCED, inverter(0.3, 0.5))
+        write_sweep(tmp_path / f"{mode}_qb.txt", FORCED, inverter(0.3, 0.5))
+    with pytest.raises(StudyError, match="wm0_level"):
+        bitcell_sizing.evaluate(tmp_path, "RESULT wm1_qpulse = 0.6\nRESULT wm1_level = 0.5\nRESULT wm0_qpulse = 0.1\n")
+
+
+# DECK AND SIZES
+
+def test_mismatch_only_above_sample_zero(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    nominal = bitcell_sizing.deck(bitcell_sizing.SIZES, "ss_cold", 0, 10.0)
+    assert "mismatch" not in nominal
+    assert ".option seed" not in nominal
+    assert "cornerMOSlv.lib mos_ss\n" in nominal
+    sampled = bitcell_sizing.deck(bitcell_sizing.SIZES, "ss_cold", 7, 10.0)
+    assert "cornerMOSlv.lib mos_ss_mismatch\n" in sampled
+    assert ".option seed=7\n" in sampled
+
+
+def test_every_size_set_keeps_one_length_on_the_qb_column():
+    bitcell_sizing.check_columns(bitcell_sizing.SIZES)
+    for _, sizes in bitcell_sizing.ALTERNATIVES.values():
+        bitcell_sizing.check_columns(sizes)
+    broken = dict(bitcell_sizing.SIZES, MN2=(0.15, 0.26))
+    with pytest.raises(StudyError, match="qb column"):
+        bitcell_sizing.check_columns(broken)
+
+
+def test_bridged_and_separate_gates_may_differ():
+    sizes = dict(bitcell_sizing.SIZES, MP1=(0.15, 0.13), MN1=(0.60, 0.50), MDR=(0.15, 0.26))
+    bitcell_sizing.check_columns(sizes)
+
+
+def test_alternatives_change_only_what_they_name():
+    alternatives = bitcell_sizing.ALTERNATIVES
+    assert set(alternatives) == {
+        "long_pull_ups", "short_access", "short_pull_down", "narrow_access", "all_short", "wide_write_access"
+    }
+    for _, sizes in alternatives.values():
+        assert set(sizes) == set(bitcell_sizing.SIZES)
+    changed = {
+        name for name, size in alternatives["wide_write_access"][1].items() if size != bitcell_sizing.SIZES[name]
+    }
+    assert changed == {"MAW"}
+    assert {length for _, length in alternatives["all_short"][1].values()} == {0.13}
+    with pytest.raises(StudyError, match="no device MX1"):
+        bitcell_sizing.resized(MX1=(0.15, 0.13))
+
+
+# NOMINAL RUN
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_nominal_run(tmp_path):
+    _, _, results = bitcell_sizing.run_one(bitcell_sizing.SIZES, "tt", 0, 10.0, tmp_path)
+    assert 0 < results["hsnm"] < 1e3 * VDD / 2
+    assert 0 < results["wm1"] < 1e3 * VDD
+    assert 0 < results["wm0"] < 1e3 * VDD

@@ -72,24 +72,35 @@ Ioff in pA/µm, columns are process and temperature in °C.
 The 9T cell of "Design and Iso-Area Vmin Analysis of 9T Subthreshold SRAM With Bit-Interleaving Scheme in 65-nm CMOS" (section II) uses high-Vt devices for MP1, MN1, MP2, MN2 and MDR to cut leakage, and regular-Vt devices for the access devices MAR and MAW and for the feedback pass gate MNP and MNN to keep write margin and HSNM.
 Its high-Vt devices have 1.3 times the threshold of the regular ones.
 SG13G2 offers one threshold flavour, so we map by channel length.
+In the cell only MP2 and MN2 share one straight poly gate, and so one length.
+The gate of MP1 joins the wider gate of MN1 through a poly bridge, so those two may differ, and the other devices have gates of their own.
+The lengths below are those of the bit-cell sizing note (docs/bitcell_sizing.md), which sets them from write margin and hold margin at all corners.
 
-| Paper's class | nMOS | L (µm) | pMOS | L (µm) |
-| --- | --- | ---: | --- | ---: |
-| High Vt | MN1, MN2, MDR | 0.13 | MP1, MP2 | 0.5 |
-| Regular Vt | MAR, MAW, MNN | 0.26 | MNP | 0.13 |
+| Device | Paper's class | Shares its length with | L (µm) | Vt at tt 27 °C (V) | Ioff at tt 27 °C (pA/µm) |
+| --- | --- | --- | ---: | ---: | ---: |
+| MP1 | high Vt | none | 0.13 | 0.398 | 31.7 |
+| MN1 | high Vt | none | 0.5 | 0.226 | 195 |
+| MP2 | high Vt | MN2 | 0.13 | 0.398 | 31.7 |
+| MN2 | high Vt | MP2 | 0.13 | 0.390 | 19.1 |
+| MNP | regular Vt | none | 0.26 | 0.381 | 8.36 |
+| MNN | regular Vt | none | 0.5 | 0.226 | 195 |
+| MAR | regular Vt | none | 0.26 | 0.279 | 96.6 |
+| MAW | regular Vt | none | 0.5 | 0.226 | 195 |
+| MDR | high Vt | none | 0.13 | 0.390 | 19.1 |
 
-For the nMOS, L = 0.13 µm has the highest threshold (0.390 V) and the least leakage, so the high-Vt nMOS map to it.
-A regular-Vt nMOS should sit near 0.300 V, 1/1.3 of that threshold, and L = 0.26 µm comes closest with 0.279 V.
-The ratio of the two thresholds is 1.40 at tt, 27 °C and ranges from 1.27 (ss, -40 °C) to 1.94 (ff, 125 °C) over the 15 corners.
-The next shorter length, 0.18 µm, gives a ratio of 1.19.
-The regular-Vt nMOS leaks 5.1 times as much per µm as the high-Vt one at tt, 27 °C, and from 2.8 (ss, -40 °C) to 11.0 (ss, 27 °C) over corners.
-The 2 µm nMOS leaks more than the 0.13 µm one at every corner, so no longer nMOS can stand in for a high-Vt device.
+MN2 and MDR are at 0.13 µm, where the nMOS threshold is highest (0.390 V) and the leakage least, so they keep the paper's high threshold.
+The paper's ratio of 1.3 would place the regular-Vt nMOS near 0.300 V, which is L = 0.26 µm (0.279 V).
+MAR takes that length and so keeps the paper's regular threshold.
+MN1, MNN and MAW are at 0.5 µm, where the threshold is 0.226 V, so they are low-threshold, strong devices.
+MAW takes the longer channel because a 1 is written through MAR and MAW in series, and a longer MAW passes a higher level.
+MN1 is a high-Vt device in the paper. Its bridged gate lets it take a length of its own, and the long, wide channel makes it a strong pull-down, which lowers the switching point of inverter 1 and helps writing 1.
+The ratio of the 0.13 µm nMOS threshold to the 0.26 µm one is 1.40 at tt, 27 °C and ranges from 1.27 (ss, -40 °C) to 1.94 (ff, 125 °C) over the 15 corners.
+Against the 0.5 µm nMOS it is 1.73, and from 1.48 (ss, -40 °C) to 3.21 (ff, 125 °C).
+The 0.26 µm and 0.5 µm nMOS leak 5.1 and 10.2 times as much per µm as the 0.13 µm one at tt, 27 °C, and the 0.5 µm one from 6.1 (ff, -40 °C) to 30.7 (ss, 27 °C) over corners.
 
-For the pMOS, the threshold changes little with length (0.398 V at 0.13 µm, 0.362 V at 0.5 µm), but the off current falls with the longer channel.
-We give the high-Vt pull-ups the shortest length that cuts their leakage at least as much as the nMOS mapping separates its two classes.
-That is L = 0.5 µm, which leaks 4.46 pA/µm against 31.7 pA/µm at 0.13 µm, a saving of 7.1 times at tt, 27 °C.
-Over corners the saving ranges from 1.2 (ss, -40 °C) to 13.6 (ff, 27 °C).
-It is smallest in the cold, where the pMOS off current settles on a floor that length hardly changes.
-The pMOS of the feedback pass gate, MNP, is regular-Vt and stays at the minimum length of 0.13 µm.
-
-This is the threshold-based recommendation. The bit cell's final lengths are set in the bit-cell sizing note, which also weighs area and drive strength.
+MP1 and MP2 are at 0.13 µm and MNP at 0.26 µm.
+The pMOS threshold changes little with length (0.398 V at 0.13 µm, 0.381 V at 0.26 µm, 0.362 V at 0.5 µm), but the off current falls with the longer channel, from 31.7 pA/µm at 0.13 µm to 8.36 pA/µm at 0.26 µm and 4.46 pA/µm at 0.5 µm, all at tt, 27 °C.
+A 0.5 µm pull-up would leak 7.1 times less than a 0.13 µm one at tt, 27 °C, and from 1.2 (ss, -40 °C) to 13.6 (ff, 27 °C) times less over corners.
+The saving is smallest in the cold, where the pMOS off current settles on a floor that length hardly changes.
+MP1 and MNP are nevertheless short, because the pMOS row must leave room for MDR beside the n-well within the cell area of 16 µm².
+MP2 is a high-Vt device in the paper but stays at 0.13 µm, because it shares its straight poly gate with MN2.

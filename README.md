@@ -1,0 +1,68 @@
+# oshen-tile
+
+oshen-tile is a Python library of laygo2 templates, grids and layout primitives for the sg13_lv devices of IHP SG13G2, and the memory blocks we build from it. The templates are cut from the kit's SG13_dev PCells by a KLayout script, and the grids, layer map and rule values come from the kit's own files. Every layout and its SPICE netlist are written by one generator.
+
+The first block is `bitcell_9t`, a 9T bit-interleaved cell. A trimmed StrongARM sense amplifier follows, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
+
+## Building and testing
+
+On a fresh machine two commands are enough.
+
+```
+make
+make test
+```
+
+`make` creates .venv, cuts every template and writes every layout and netlist into build/. `make test` runs in three steps, and make stops at the first that fails.
+
+1. pytest on our own code (`pytest -m "not report"`).
+2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and spec/values.csv.
+3. The tests marked `report`, which read those two files. They fail when either is missing, cannot be read, or is older than build/gds and build/spice, and when drc, lvs or pex of `bitcell_9t` or `bitcell_9t_2x2` does not pass.
+
+CI runs .ci/run, which installs the Debian packages it uses where they are missing, checks that the machine tools are on PATH, calls `make test` and then prints signoff/pending.
+
+Only a last line of SIGNOFF PASS from signoff is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, and it exits 0. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
+
+## Tools
+
+These come with the machine and are not installed by the project.
+
+| Tool | Use |
+|---|---|
+| python3 (3.11) | creates .venv |
+| klayout | cuts the templates from the kit's PCells (`klayout -zz`) |
+| ngspice | benches and studies |
+| magic | extraction, run by signoff |
+| netgen | LVS, run by signoff |
+| IHP SG13G2 kit | under PDK_ROOT (default /opt/pdk), with KLAYOUT_PATH set to its klayout folder |
+| signoff | the project's sign-off command |
+
+The Python packages come from PyPI into .venv, as pyproject.toml lists them: laygo2 0.6.9 with the pyyaml it needs, klayout, numpy, scipy, matplotlib and pytest. PyPI serves every one of them, so no substitute was needed.
+
+## Open items
+
+signoff/pending is the one list of what is not met or not built yet. Each row names a specification row, a cell, a fault, a view or a study, with its reason, and CI prints the list at the end of every run.
+
+## Characterisation and studies
+
+`make characterise` runs the full form, `signoff run signoff/tile_full.toml`, with every process at -40, 27 and 125 C and 40 samples for each statistical row. It takes far longer than CI allows, so CI never runs it.
+
+| Target | Study | Note |
+|---|---|---|
+| `make thresholds` | Vt and off current of sg13_lv nmos and pmos against channel length, at every corner | docs/thresholds.md |
+| `make sizing` | bit-cell sizing from write and hold margin at every corner | docs/bitcell_sizing.md |
+
+Both leave their decks and ngspice output under build/studies/.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), cells, export (GDS writer), studies, report reader |
+| `benches/` | ngspice decks |
+| `signoff/` | tile.toml, tile_full.toml, the locked limits copies and pending |
+| `tests/` | pytest, with our own inputs under tests/cases |
+| `docs/` | study notes |
+| `.ci/run` | CI entry |
+| `build/` | all that make and signoff write, not committed |
+| `spec/` | table.md and values.csv from signoff, not committed |
