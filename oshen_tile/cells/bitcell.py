@@ -27,7 +27,7 @@ PAD_ROW = 2455 + RAISE                # Metal1, gate contacts above the pMOS cha
 WWLB_LINE = 1000 + RAISE              # Metal3 row lines
 WL_LINE = 1410 + RAISE
 VVSS_LINE = 1950 + RAISE
-QB_LINE = 2455 + RAISE                # Metal3, QB to the gate of MDR
+QB_LINE = 2455 + RAISE                # Metal4, QB to the gate of MDR
 
 GATE_PAD = 1290 + RAISE          # Metal1, access gate contacts between the chains
 BL_STACK = 440 + RAISE
@@ -230,7 +230,7 @@ def storage(drawing, contacts):
     drawing.rect("Metal1", qb_n[0] - 80, P_BOTTOM + 20, qb_p[0] + 80, P_BOTTOM + 280)
     drawing.rect("Metal1", qb_n[0] - 80, QB_TRACK - 80, 1315, QB_TRACK + 80)
     drawing.rect("Metal1", qb_p[0] - 150, P_BOTTOM + 20, qb_p[0] + 150, QB_LINE + 150)
-    drawing.stack(qb_p[0], QB_LINE, "Metal3")
+    drawing.stack(qb_p[0], QB_LINE, "Metal4")
 
     # Q: the Q gate to both drains
     drawing.rect("Metal1", 465, Q_TRACK - 80, q_n[0] + 80, Q_TRACK + 80)
@@ -279,8 +279,9 @@ def access(drawing, contacts, mdr_gate):
     drawing.rect("Metal2", vvss[0], VVSS_LINE - 145, RIGHT, VVSS_LINE + 145)
 
     # QB to the read driver gate
-    drawing.rect("Metal1", mdr_gate - 150, P_BOTTOM + 460, mdr_gate + 150, P_BOTTOM + 760)
-    drawing.stack(mdr_gate, QB_LINE, "Metal3")
+    # The stack sits left of the gate contact to keep the jumper's end clear of BL
+    drawing.rect("Metal1", mdr_gate - 245, P_BOTTOM + 460, mdr_gate + 150, P_BOTTOM + 760)
+    drawing.stack(mdr_gate - 95, QB_LINE, "Metal4")
 
     # BL: MAR drain up to the column line
     drawing.rect("Metal1", bl[0] - 105, BL_STACK - 150, bl[0] + 105, BL_STACK + 180)
@@ -302,7 +303,9 @@ def lines(drawing):
     drawing.rect("Metal3", LEFT, WWLB_LINE - 100, RIGHT, WWLB_LINE + 100)
     drawing.rect("Metal3", LEFT, WL_LINE - 100, RIGHT, WL_LINE + 100)
     drawing.rect("Metal3", LEFT, VVSS_LINE - 100, RIGHT, VVSS_LINE + 100)
-    drawing.rect("Metal3", 60, QB_LINE - 100, 3745, QB_LINE + 100)
+    # QB runs on Metal4, away from the VVSS row line, because its load sets the write time at ss and -40 C
+    drawing.rect("Metal4", 60, QB_LINE - 100, 3505, QB_LINE + 100)
+    drawing.rect("Metal4", 3290, QB_LINE - 145, 3505, QB_LINE + 145)
 
 
 def labels(drawing):

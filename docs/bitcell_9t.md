@@ -1,0 +1,108 @@
+# Bit cell layout
+
+bitcell_9t is the tile's 9T bit cell, a cross-coupled pair whose feedback runs through the transmission gate MNP and MNN, with the access pair MAR and MAW and the read driver MDR on a single bitline.
+The devices and modes are those of the oshen-tile architecture, section Bit cell, and the sizes are those of Bit cell sizing, section Sizes.
+
+One generator, oshen_tile/cells/bitcell.py, gives both the layout and the SPICE subcircuit, so the two views share one source.
+The layout is a laygo2 design of native templates cut from the kit's SG13_dev PCells, and our klayout.db writer exports it to GDS.
+`make` runs oshen_tile/cells/build.py, which writes bitcell_9t and the four-cell array bitcell_9t_2x2 into build/gds and build/spice.
+
+## Floorplan
+
+Every nMOS device but MDR sits on one diffusion chain along the bottom of the cell, `QB|MN1|VSS|MN2|QI|MNN|Q|MAW|X|MAR|BL`, where neighbouring devices share the diffusion between their gates.
+Above it, in the n-well, the pMOS chain `QB|MP1|VDD|MP2|QI|MNP|Q` is placed.
+MDR has a diffusion of its own beside the n-well at the upper right, and connects X to VVSS with its gate on QB.
+
+MP2 and MN2 share one straight poly gate.
+MP1's 0.13 um gate joins MN1's 0.5 um gate through a poly bridge.
+The gate contacts of MNN (WWLb) and of the QB gate sit on Metal1 tracks between the two chains, and MNP's WWL contact and MDR's gate contact sit above the pMOS chain.
+
+MNN is 0.6 um wide, as wide as MAW, because the two share the Q diffusion.
+A narrower MNN beside MAW's wider diffusion broke the 0.07 um poly-to-active rule (Gat.d) at the step.
+Both rows sit 120 nm higher than in the first plan, so that the pSD of the substrate tie keeps 0.3 um from every nMOS gate (pSD.j).
+
+## Wiring
+
+Metal1 carries the local wiring and the two supply rails, VSS along the bottom edge and VDD along the top edge.
+Each rail is shared with the mirrored neighbour.
+QI crosses between the chains on a Metal2 jumper.
+WWL runs along the column on Metal2 and BL along the column on Metal4.
+WWLb, WL and VVSS run along the row on Metal3.
+A Metal4 jumper carries QB to the gate of MDR, kept off Metal3 so that it does not run beside the VVSS line, because QB's load sets the write time at ss and -40 C.
+
+| Port | Layer | Runs along | Function |
+|---|---|---|---|
+| BL | Metal4 | column | read and write bitline |
+| WL | Metal3 | row | read and write access, gate of MAR |
+| WWL | Metal2 | column | write word line, gates of MAW and MNP |
+| WWLb | Metal3 | row | gate of MNN |
+| VVSS | Metal3 | row | source of MDR, at VDD except in the row being read |
+| VDD | Metal1 | row | supply rail on the top edge |
+| VSS | Metal1 | row | ground rail on the bottom edge |
+| Q | Metal1 | | storage node, port for the butterfly bench |
+| QB | Metal1 | | storage node, port for the butterfly bench |
+
+Q and QB connect to nothing in the tile.
+bitcell_9t_2x2 brings out BL0, BL1, WWL0 and WWL1 for its two columns, WL0, WL1, WWLb0, WWLb1, VVSS0 and VVSS1 for its two rows, and VDD and VSS.
+
+## Ties
+
+The cell carries its own substrate and well ties, because the kit's deck holds every N+ device within 20 um of a substrate tie (LU.b) and every P+ device within 20 um of a well tie (LU.a).
+A ptap1 of 0.72 x 0.30 um is centred on the bottom edge and an ntap1 of 0.78 x 0.30 um on the top edge.
+Each is shared with the neighbour mirrored about that edge, and a lone cell still carries both.
+
+Our ntap1 template has the nBuLay removed.
+The kit's PCell draws that layer, which would bring a 1 um width rule and a 1 um space to unrelated N+.
+Without it the tap is N+ active in the n-well, which is how the kit's standard cells tie their wells.
+
+## Tiling and area
+
+Cells abut with mirroring about the right edge (MY) and about the top edge (MX), and bitcell_9t_2x2 is four cells placed this way.
+The abutment pitch, set by the cell frame in the generator, is 4.36 um by 3.035 um, so a cell in an array takes 13.2 um2.
+A lone cell's bounding box over every layer is larger, because it holds the outer halves of the shared ties and the n-well's 0.24 um overhang above the well tie.
+That box is 15.718 um2, within the specification's 16 um2 but over the 12 um2 we planned.
+
+## Results
+
+Every figure below comes from `signoff run signoff/tile.toml`, which ended SIGNOFF OPEN.
+Extraction is Magic with the kit's tech file, run by signoff.
+
+| Item | bitcell_9t | bitcell_9t_2x2 | Limit |
+|---|---|---|---|
+| DRC | pass | pass | |
+| LVS | pass | pass | |
+| Extraction (pex) | pass | pass | |
+| Wiring capacitance (wiring_fF) | 7.47 fF | 29.58 fF | |
+| Bounding box (area_um2) | 15.718 um2 | | 16 um2, planned 12 um2 |
+
+## Extracted cell against the schematic
+
+We ran the sizing testbench of Bit cell sizing once on the schematic and once on Magic's extracted netlist, 16 mismatch samples a corner, for three write pulse widths.
+The extracted netlist comes from `signoff extract signoff/tile.toml bitcell_9t`, and the table from `python -m oshen_tile.studies.extracted_write`.
+
+| Corner | Pulse (ns) | Schematic least wm1 (mV) | Schematic mean - 3 sigma (mV) | Extracted least wm1 (mV) | Extracted mean - 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 10 | 251.8 | 238.2 | 232.0 | 221.8 |
+| tt | 15 | 267.2 | 253.5 | 248.9 | 238.6 |
+| tt | 20 | 277.4 | 263.9 | 260.2 | 250.0 |
+| ss_cold | 10 | 69.8 | 57.0 | -277.8 | -305.2 |
+| ss_cold | 15 | 95.8 | 83.0 | 53.7 | 37.9 |
+| ss_cold | 20 | 111.5 | 98.9 | 71.6 | 58.8 |
+| sf_cold | 10 | 84.4 | 70.0 | 73.4 | 61.9 |
+| sf_cold | 15 | 98.7 | 84.3 | 89.2 | 78.6 |
+| sf_cold | 20 | 108.2 | 93.8 | 99.1 | 88.8 |
+
+At ss and -40 C a 10 ns pulse does not write two of the sixteen extracted cells.
+The wiring adds 1.93 fF to QB (the sum of its coupling capacitances in the extracted netlist), which MN1 must discharge while Q is still rising through MAR and MAW.
+Removing any one of QB's larger couplings from the netlist (to Q, to VVSS, or to the supplies) lets all sixteen samples write, so the miss comes from QB's total load and not from one wire.
+A pulse of 15 ns leaves 37.9 mV and one of 20 ns leaves 58.8 mV at mean - 3 sigma.
+The tile's write pulse at ss and -40 C must therefore be at least 15 ns, and we propose 20 ns.
+The write_sweep bench of the next issue fixes the pulse per corner, and this study is only a schematic-style check of the extracted cell, not that bench.
+
+## What was run and what was not
+
+We ran `make` and `signoff run signoff/tile.toml` on both cells, and the checks above passed.
+The device sizes come from schematic runs, described in Bit cell sizing.
+The butterfly and write_sweep benches have not yet run on the extracted cell, so the specification rows hsnm and wm1 are still pending.
+They come with the next issue.
+The planned area of 12 um2 is not met, by the lone cell or by a cell in an array.
