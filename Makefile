@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts test test-code test-signoff test-report thresholds sizing characterise clean
+.PHONY: all layouts test test-code test-signoff test-report thresholds sizing cell-studies characterise clean
 
 all: layouts
 
@@ -50,7 +50,14 @@ thresholds: $(VENV)/installed
 sizing: $(VENV)/installed
 	$(PY) -m oshen_tile.studies.bitcell_sizing
 
-characterise: layouts thresholds sizing
+build/extracted/bitcell_9t.spice: build/cells.done
+	signoff extract signoff/tile.toml bitcell_9t
+
+cell-studies: build/extracted/bitcell_9t.spice
+	$(PY) -m oshen_tile.studies.extracted_write
+	$(PY) -m oshen_tile.studies.hold_leakage
+
+characterise: layouts thresholds sizing cell-studies
 	signoff run signoff/tile_full.toml
 
 clean:

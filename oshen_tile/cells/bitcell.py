@@ -297,12 +297,25 @@ def supplies(drawing, contacts):
     drawing.rect("Metal1", vdd[0] - 80, P_BOTTOM + 100, vdd[0] + 80, TOP)
 
 
+def routing():
+    return grids.routing(
+        "bitcell_9t_lines",
+        columns={"WWL": ("Metal2", WWL_COLUMN), "BL": ("Metal4", BL_COLUMN)},
+        rows={"WWLb": ("Metal3", WWLB_LINE), "WL": ("Metal3", WL_LINE), "VVSS": ("Metal3", VVSS_LINE)},
+        width_nm=RIGHT - LEFT, height_nm=TOP - BOTTOM,
+    )
+
+
 def lines(drawing):
-    drawing.rect("Metal2", WWL_COLUMN - 100, BOTTOM, WWL_COLUMN + 100, TOP)
-    drawing.rect("Metal4", BL_COLUMN - 100, BOTTOM, BL_COLUMN + 100, TOP)
-    drawing.rect("Metal3", LEFT, WWLB_LINE - 100, RIGHT, WWLB_LINE + 100)
-    drawing.rect("Metal3", LEFT, WL_LINE - 100, RIGHT, WL_LINE + 100)
-    drawing.rect("Metal3", LEFT, VVSS_LINE - 100, RIGHT, VVSS_LINE + 100)
+    tracks = routing()
+    for index, _ in enumerate(tracks.column_names):
+        x = int(tracks.abs2phy([index, 0])[0])
+        half = int(tracks.vwidth[index]) // 2
+        drawing.rect(str(tracks.vlayer[index][0]), x - half, BOTTOM, x + half, TOP)
+    for index, _ in enumerate(tracks.row_names):
+        y = int(tracks.abs2phy([0, index])[1])
+        half = int(tracks.hwidth[index]) // 2
+        drawing.rect(str(tracks.hlayer[index][0]), LEFT, y - half, RIGHT, y + half)
     # QB runs on Metal4, away from the VVSS row line, because its load sets the write time at ss and -40 C
     drawing.rect("Metal4", 60, QB_LINE - 100, 3505, QB_LINE + 100)
     drawing.rect("Metal4", 3290, QB_LINE - 145, 3505, QB_LINE + 145)

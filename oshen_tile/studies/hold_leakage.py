@@ -1,0 +1,110 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from oshen_tile.studies import bitcell_sizing as sizing
+from oshen_tile.studies.extracted_write import ExtractedError, extracted_subckt
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "studies" / "hold_leakage"
+STATES = {"q0": (0.0, sizing.VDD), "q1": (sizing.VDD, 0.0)}
+SUPPLIES = ["vdd", "vbl", "vvvss", "vwwlb"]
+
+
+class LeakageError(ValueError):
+    pass
+
+
+def deck(subckt, corner, state):
+    process, temp = sizing.CORNERS[corner]
+    q, qb = STATES[state]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
+    total = " + ".join(f"i({source})" for source in SUPPLIES)
+    return "\n".join([
+        f"bitcell_9t hold leakage, {corner}, {state}",
+        f".lib {models} mos_{process}",
+        f".temp {temp}",
+        f".param vdd={sizing.VDD}",
+        "",
+        subckt,
+        "",
+        "* HOLD BIASES",
+        "xcell bl 0 0 wwlb vvss q qb vdd 0 bitcell_9t",
+        "vdd vdd 0 {vdd}",
+        "vbl bl 0 {vdd}",
+        "vvvss vvss 0 {vdd}",
+        "vwwlb wwlb 0 {vdd}",
+        "",
+        "* The nodeset starts the operating point on the wanted side of the latch",
+        f".nodeset v(q)={q} v(qb)={qb}",
+        "",
+        ".control",
+        "op",
+        f"let total = -({total})",
+        "echo RESULT q = $&v(q)",
+        "echo RESULT pa = $&total",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def parse(log, state):
+    results = {}
+    for line in log.splitlines():
+        match = re.match(r"RESULT (\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                results[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise LeakageError(f"unreadable result line: {line.strip()}") from None
+    for key in ("q", "pa"):
+        if key not in results:
+            raise LeakageError(f"the run printed no {key}")
+    if not results["pa"] >= 0:
+        raise LeakageError(f"a hold current of {results['pa']} A is no leakage figure")
+    # A latch that settled on the other side would report the other state's leakage
+    held = results["q"] > sizing.VDD / 2
+    if held != (STATES[state][0] > sizing.VDD / 2):
+        raise LeakageError(f"the latch did not hold state {state} (Q at {results['q']:.3f} V)")
+    return results["pa"] * 1e12
+
+
+def run(view, corner):
+    subckt = extracted_subckt() if view == "extracted" else sizing.cell_subckt(sizing.SIZES)
+    figures = {}
+    for state in STATES:
+        folder = BUILD / view / corner / state
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(sizing.spiceinit())
+        (folder / "leakage.sp").write_text(deck(subckt, corner, state))
+        process = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, capture_output=True, text=True,
+                                 env={**os.environ, "OMP_NUM_THREADS": "1"})
+        (folder / "ngspice.log").write_text(process.stdout + process.stderr)
+        if process.returncode != 0:
+            raise LeakageError(f"ngspice failed in {folder}")
+        figures[state] = parse(process.stdout, state)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m oshen_tile.studies.hold_leakage")
+    parser.add_argument("--corners", nargs="+", default=list(sizing.CORNERS))
+    args = parser.parse_args()
+    print("| Corner | Schematic, Q = 0 (pA) | Schematic, Q = 1 (pA) | Extracted, Q = 0 (pA) | Extracted, Q = 1 (pA) |")
+    print("|---|---|---|---|---|")
+    for corner in args.corners:
+        schematic = run("schematic", corner)
+        extracted = run("extracted", corner)
+        print(f"| {corner} | {schematic['q0']:.1f} | {schematic['q1']:.1f} | {extracted['q0']:.1f} | {extracted['q1']:.1f} |")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LeakageError, ExtractedError) as error:
+        sys.exit(f"hold_leakage: {error}")

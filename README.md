@@ -16,7 +16,7 @@ make test
 `make` creates .venv, cuts every template and writes every layout and netlist into build/. `make test` runs in three steps, and make stops at the first that fails.
 
 1. pytest on our own code (`pytest -m "not report"`).
-2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and spec/values.csv.
+2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv.
 3. The tests marked `report`, which read those two files. They fail when either is missing, cannot be read, or is older than build/gds and build/spice, and when drc, lvs or pex of `bitcell_9t` or `bitcell_9t_2x2` does not pass.
 
 CI runs .ci/run, which installs the Debian packages it uses where they are missing, checks that the machine tools are on PATH, calls `make test` and then prints signoff/pending.
@@ -51,8 +51,9 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 |---|---|---|
 | `make thresholds` | Vt and off current of sg13_lv nmos and pmos against channel length, at every corner | docs/thresholds.md |
 | `make sizing` | bit-cell sizing from write and hold margin at every corner | docs/bitcell_sizing.md |
+| `make cell-studies` | write margin of the extracted cell against the schematic, and hold leakage | docs/bitcell_9t.md |
 
-Both leave their decks and ngspice output under build/studies/.
+`make cell-studies` first runs `signoff extract signoff/tile.toml bitcell_9t`, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
 ## Repository
 
@@ -61,8 +62,7 @@ Both leave their decks and ngspice output under build/studies/.
 | `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), cells, export (GDS writer), studies, report reader |
 | `benches/` | ngspice decks |
 | `signoff/` | tile.toml, tile_full.toml, the locked limits copies and pending |
-| `tests/` | pytest, with our own inputs under tests/cases |
-| `docs/` | study notes |
+| `tests/` | pytest, with our own inputs under tests/cases and files from signoff under tests/fixtures |
+| `docs/` | the cell note, study notes, the review table and the CI ledger |
 | `.ci/run` | CI entry |
 | `build/` | all that make and signoff write, not committed |
-| `spec/` | table.md and values.csv from signoff, not committed |

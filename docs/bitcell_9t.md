@@ -99,6 +99,26 @@ A pulse of 15 ns leaves 37.9 mV and one of 20 ns leaves 58.8 mV at mean - 3 sigm
 The tile's write pulse at ss and -40 C must therefore be at least 15 ns, and we propose 20 ns.
 The write_sweep bench of the next issue fixes the pulse per corner, and this study is only a schematic-style check of the extracted cell, not that bench.
 
+## Hold leakage
+
+We took the cell's hold current from every supply and line that sits at VDD in hold (VDD, BL, VVSS and WWLb), with WL and WWL at 0, once for each stored state.
+The table comes from `python -m oshen_tile.studies.hold_leakage`, one operating point a state and corner, on the schematic and on the extracted netlist.
+
+| Corner | Schematic, Q = 0 (pA) | Schematic, Q = 1 (pA) | Extracted, Q = 0 (pA) | Extracted, Q = 1 (pA) |
+|---|---|---|---|---|
+| tt | 222.4 | 23.1 | 222.2 | 22.7 |
+| ss_cold | 2.9 | 2.8 | 2.9 | 2.7 |
+| ff_hot | 45843.3 | 3917.7 | 45841.0 | 3914.5 |
+| sf_cold | 6.7 | 6.3 | 6.5 | 6.1 |
+| sf_hot | 6045.0 | 691.2 | 6044.3 | 690.0 |
+| fs_cold | 31.1 | 22.2 | 30.9 | 22.0 |
+| fs_hot | 22544.5 | 799.7 | 22543.5 | 798.5 |
+
+A stored 0 is the worse state, because the two long nMOS MN1 and MAW then each hold 0.8 V across them while off.
+By hand, from the off currents at tt and 27 C in Thresholds of the sg13_lv devices, section Results at tt, 27 °C, MN1 and MAW leak 0.6 um x 195 pA/um = 117 pA each and MP2 leaks 0.15 um x 31.7 pA/um = 4.8 pA, 239 pA in all, against 222 pA simulated.
+The tile row binds at tt and 27 C only, and 256 cells that all hold 0 draw 56.9 nA, within the 60 nA that the architecture's budget gives the array.
+At 222 pA the cell uses 97% of its 230 pA share, so the long nMOS that make writing 1 possible leave little room here.
+
 ## What was run and what was not
 
 We ran `make` and `signoff run signoff/tile.toml` on both cells, and the checks above passed.

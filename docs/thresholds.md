@@ -74,7 +74,7 @@ Its high-Vt devices have 1.3 times the threshold of the regular ones.
 SG13G2 offers one threshold flavour, so we map by channel length.
 In the cell only MP2 and MN2 share one straight poly gate, and so one length.
 The gate of MP1 joins the wider gate of MN1 through a poly bridge, so those two may differ, and the other devices have gates of their own.
-The lengths below are those of the bit-cell sizing note (docs/bitcell_sizing.md), which sets them from write margin and hold margin at all corners.
+The lengths below are those of Bit cell sizing, which sets them from write margin and hold margin at all corners.
 
 | Device | Paper's class | Shares its length with | L (µm) | Vt at tt 27 °C (V) | Ioff at tt 27 °C (pA/µm) |
 | --- | --- | --- | ---: | ---: | ---: |
