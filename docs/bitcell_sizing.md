@@ -54,6 +54,7 @@ Writing 0 pulls Q down through the same pair and keeps a wide margin at every co
 We ran the chosen sizes at the seven corners with 16 mismatch samples each, seeds 1 to 16.
 The write pulse is 10 ns at every corner.
 It is a placeholder for the tile's own write pulse width, which the next issue fixes per corner.
+On the extracted cell 10 ns is too short at ss and -40 C, where two of the sixteen samples do not write, while 15 ns and 20 ns write them all (Bit cell layout, section Extracted cell against the schematic).
 hsnm is the least of a sample's four butterfly SNMs, in hold, in row half-select, and in column half-select with BL at 0 and at VDD.
 wm1 and wm0 are VDD less the least WWL level that writes a 1 or a 0 into the cell within the pulse.
 The level is found by bisection up to 1.5 V and judged after WWL falls and WWLb rises, so the cell must hold the new state with its loop closed.

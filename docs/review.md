@@ -9,8 +9,8 @@ A finding whose cover is not built yet names the issue that will build it.
 | R2 Trim window | The sense_trim bench, the trim fault and the trim-seed test | Not built yet, sense amplifier issue |
 | R3 DC write margin | The write_sweep bench with timed write pulses | Not built yet, bit-cell bench issue |
 | R4 Fault caught as an error | The write_feedback_kept fault and the test of its unequal negative values | Not built yet, bit-cell bench issue |
-| R5 Test order | `make test` runs pytest on our code with `-m "not report"`, then `signoff run signoff/tile.toml`, then `pytest -m report`. The report tests in tests/test_report.py fail when build/signoff/tile/report.json or the spec/values.csv beside it is missing or older than the build. | Built |
-| R6 CI budget | The CI ledger, measured with two cores from signoff's own logs | In part. The ledger is being written, and each bench's CPU budget comes with that bench. |
+| R5 Test order | `make test` runs pytest on our code with `-m "not report"`, then `signoff run signoff/tile.toml`, then `pytest -m report`. The report tests in tests/test_report.py fail when build/signoff/tile/report.json or build/signoff/tile/spec/values.csv is missing, garbled or older than the build. | Built |
+| R6 CI budget | The CI ledger, measured with two cores from signoff's own logs | In part. The ledger holds the stages of this issue, and each bench adds its own CPU budget and stage when it lands. |
 | R7 Gallery cannot be open | signoff/primitives.toml and its benches | Not built yet, primitives issue |
 | R8 Full form unbudgeted | `make characterise` and the runs committed under docs/runs/ | Not built yet, characterisation issue |
 | R9 Latch-up rules and area | bitcell_9t's own ties, with DRC passing for bitcell_9t alone and in bitcell_9t_2x2 in `signoff run signoff/tile.toml`, and the area figure bitcell_9t.area_um2 of that run | Built. The area is 15.718 um2 against the limit of 16 um2, and the plan of 12 um2 is missed. |
