@@ -4,14 +4,30 @@ CI runs `.ci/run` on a clean clone of main with an empty HOME. We time it on two
 
 ## Stages
 
-RUN_TABLE
+The run below is `.ci/run` on a clean clone of commit 387349d, on 2026-12-23, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN and exit status 0.
 
-The signoff run holds no bench yet, so spec only reads the cell area from the layout. The butterfly and write_sweep benches of the next issue add about 220 bit-cell runs at 2 and 4 CPU-seconds, which is about 11 minutes on two cores by the architecture's budgets, and that issue renews this ledger.
+| Stage | What runs | Time (s) |
+|---|---|---|
+| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 20.2 |
+| make | variant list, template cut under `klayout -zz`, bitcell_9t and bitcell_9t_2x2 | 5.0 |
+| pytest | `pytest -m "not report"`, 128 tests | 2.8 |
+| signoff | `signoff run signoff/tile.toml`, whole | 9.1 |
+| signoff, drc | kit KLayout decks on both cells | 8.5 |
+| signoff, lvs | Magic extraction and netgen on both cells | 0.9 |
+| signoff, pex | Magic extraction of both cells | 0.9 |
+| signoff, lock, spec, lef, rebuilt, goals, faults | file checks, the cell area row, nothing to run for the rest | 0.0 |
+| report tests | `pytest -m report`, 11 tests | 1.2 |
+| pending | printing signoff/pending | 0.4 |
+| total | | 38.4 |
+
+The signoff checks run in parallel on the two cores, so their times add up to more than the signoff stage.
+
+The signoff run holds no bench yet, so spec only reads the cell area from the layout. The butterfly and write_sweep benches of the next issue add about 220 bit-cell runs at 2 and 4 CPU-seconds, about 6 minutes on two cores by the architecture's budgets, and that issue renews this ledger.
 
 ## Budget
 
 | Item | Time on two cores |
 |---|---|
-| This run | RUN_TOTAL |
+| This run | 38.4 s |
 | Budget | 45 min |
 | Hard limit | 60 min |
