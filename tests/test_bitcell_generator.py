@@ -107,3 +107,12 @@ def test_build_without_templates_is_refused(tmp_path):
     with pytest.raises(TemplateError, match="no template index .*templates.json; run the template cutter first"):
         build.build(tmp_path)
     assert not (tmp_path / "gds").exists()
+
+
+def test_device_drawn_on_the_wrong_nets_is_refused(monkeypatch):
+    placement = dict(bitcell.PLACEMENT)
+    origin, _, _ = placement["MAW"]
+    placement["MAW"] = (origin, "Q", "BL")
+    monkeypatch.setattr(bitcell, "PLACEMENT", placement)
+    with pytest.raises(bitcell.CellError, match="MAW is drawn between Q and BL"):
+        bitcell.check_topology()

@@ -10,7 +10,7 @@ LIBRARY = "oshen_tile"
 PORTS = ["BL", "WL", "WWL", "WWLb", "VVSS", "Q", "QB", "VDD", "VSS"]
 
 # CELL FRAME
-# The rows sit 120 nm above the first plan so that the substrate tap's pSD keeps 0.3 um from every nMOS gate
+# Rows are raised 120 nm so that the substrate tie's pSD keeps 0.3 um from every nMOS gate (pSD.j)
 RAISE = 120
 LEFT, RIGHT = -255, 4105
 BOTTOM, TOP = 0, 2915 + RAISE
@@ -46,28 +46,32 @@ class CellError(ValueError):
 
 
 # DEVICES
-# name: template kind, origin of the active box, source net, drain net
+# name: origin of the active box, net on the left contact, net on the right contact
 PLACEMENT = {
-    "MN1": ("n", (-150, N_TOP - 600), "QB", "VSS"),
-    "MN2": ("n", (730, N_TOP - 450), "VSS", "QI"),
-    "MNN": ("n", (1300, N_TOP - 600), "QI", "Q"),
-    "MAW": ("n", (2180, N_TOP - 600), "Q", "X"),
-    "MAR": ("n", (3060, N_TOP - 600), "X", "BL"),
-    "MP1": ("p", (160, P_BOTTOM), "QB", "VDD"),
-    "MP2": ("p", (730, P_BOTTOM), "VDD", "QI"),
-    "MNP": ("p", (1300, P_BOTTOM), "QI", "Q"),
-    "MDR": ("n", (3060, P_BOTTOM), "X", "VVSS"),
+    "MN1": ((-150, N_TOP - 600), "QB", "VSS"),
+    "MN2": ((730, N_TOP - 450), "VSS", "QI"),
+    "MNN": ((1300, N_TOP - 600), "QI", "Q"),
+    "MAW": ((2180, N_TOP - 600), "Q", "X"),
+    "MAR": ((3060, N_TOP - 600), "X", "BL"),
+    "MP1": ((160, P_BOTTOM), "QB", "VDD"),
+    "MP2": ((730, P_BOTTOM), "VDD", "QI"),
+    "MNP": ((1300, P_BOTTOM), "QI", "Q"),
+    "MDR": ((3060, P_BOTTOM), "X", "VVSS"),
 }
 TAPS = {
     "TAPN": ("ptap1", (0.72, 0.30), (1000, -150)),
     "TAPP": ("ntap1", (0.78, 0.30), (490, TOP - 150)),
 }
+KINDS = {name: kind for name, kind, *_ in DEVICES}
+
+
+def device_of(name):
+    width, length = SIZES[name]
+    return device("pmos" if KINDS[name] == "p" else "nmos", width, length)
 
 
 def variant_name(name):
-    width, length = SIZES[name]
-    kind = {device_name: kind for device_name, kind, *_ in DEVICES}[name]
-    return device("pmos" if kind == "p" else "nmos", width, length).name
+    return device_of(name).name
 
 
 def tap_name(tap):
@@ -79,15 +83,16 @@ def variants():
     chosen = {variant_name(name): device_of(name) for name in PLACEMENT}
     for tap in TAPS:
         pcell, (width, length), _ = TAPS[tap]
-        variant = device(pcell, width, length)
-        chosen[variant.name] = variant
+        chosen[tap_name(tap)] = device(pcell, width, length)
     return list(chosen.values())
 
 
-def device_of(name):
-    width, length = SIZES[name]
-    kind = {device_name: kind for device_name, kind, *_ in DEVICES}[name]
-    return device("pmos" if kind == "p" else "nmos", width, length)
+def check_topology():
+    """The drawn diffusion nets of every device must be the netlist's drain and source."""
+    for name, _, drain, gate, source, _ in DEVICES:
+        _, left, right = PLACEMENT[name]
+        if {left, right} != {drain, source}:
+            raise CellError(f"{name} is drawn between {left} and {right} but wired between {drain} and {source}")
 
 
 # DRAWING
@@ -138,7 +143,8 @@ class Drawing:
 def layout(templates):
     drawing = Drawing("bitcell_9t", templates)
     instances = {}
-    for name, (_, origin, _, _) in PLACEMENT.items():
+    check_topology()
+    for name, (origin, _, _) in PLACEMENT.items():
         instances[name] = drawing.place(name, variant_name(name), origin)
     for tap, (_, _, origin) in TAPS.items():
         drawing.place(tap, tap_name(tap), origin)
