@@ -6,6 +6,7 @@ MDR sits on a diffusion of its own.
 Only MP2 and MN2 share one straight poly gate, so they must have one length.
 The 0.13 um gate of MP1 joins the 0.5 um gate of MN1 through a poly bridge, so those two take lengths of their own, as do the other devices.
 The chosen sizes are SIZES in oshen_tile/studies/bitcell_sizing.py, which the layout generator imports.
+The tables of this note are written by that module when it runs, and the text around them is kept.
 
 Every figure here comes from schematic runs of that netlist in ngspice with the sg13_lv corner models and, for the statistics, their mismatch models.
 None of them is a run of the extracted cell.
