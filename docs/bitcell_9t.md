@@ -123,7 +123,7 @@ At 222 pA the cell uses 97% of its 230 pA share, so the long nMOS that make writ
 
 We ran `make` and `signoff run signoff/tile.toml` on both cells, and the checks above passed.
 The device sizes come from schematic runs, described in Bit cell sizing.
-We also ran `make cell-studies`, which gave the extracted write check and the hold leakage above, with the nominal and mismatch models of the short-form corners only.
+We also ran `make cell-studies`, which gave the extracted write check above at three short-form corners with 16 mismatch samples each, and the hold leakage at the seven short-form corners with the nominal models.
 The butterfly and write_sweep benches have not yet run on the extracted cell, so the specification rows hsnm and wm1 are still pending.
 They come with the next issue, which also fixes the write pulse per corner, and at ss and -40 C that pulse must be at least 15 ns.
 The planned area of 12 um2 is not met, by the lone cell or by a cell in an array.
