@@ -13,7 +13,7 @@ A finding whose cover is not built yet names the issue that will build it.
 | R6 CI budget | The CI ledger, measured with two cores from signoff's own logs | In part. The ledger holds the stages of this issue, and each bench adds its own CPU budget and stage when it lands. |
 | R7 Gallery cannot be open | signoff/primitives.toml and its benches | Not built yet, primitives issue |
 | R8 Full form unbudgeted | `make characterise` and the runs committed under docs/runs/ | Not built yet, characterisation issue |
-| R9 Latch-up rules and area | bitcell_9t's own ties, with DRC passing for bitcell_9t alone and in bitcell_9t_2x2 in `signoff run signoff/tile.toml`, and the area figure bitcell_9t.area_um2 of that run | Built. The area is 15.718 um2 against the limit of 16 um2, and the plan of 12 um2 is missed. |
+| R9 Latch-up rules and area | bitcell_9t's own ties, with DRC passing for bitcell_9t alone and in bitcell_9t_2x2 in `signoff run signoff/tile.toml`, and the area figure bitcell_9t.area_um2 of that run | Built. The area is 15.718 um2 against the limit of 16 um2, and the plan of 12 um2 is missed and listed as plan:miss:cell_area_plan. |
 | R10 Bench start states | The butterfly with BL at 0 and at VDD, and the leakage bench preloaded with all 0 and all 1 | Not built yet, bit-cell bench issue for the butterfly and tile issue for the leakage bench |
 
 ## Cases from a later review of the plan
