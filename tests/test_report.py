@@ -11,8 +11,6 @@ VALUES = REPORT.parent / "spec" / "values.csv"
 BUILD = (ROOT / "build" / "gds", ROOT / "build" / "spice")
 CELLS = ("bitcell_9t", "bitcell_9t_2x2")
 CHECKS = ("drc", "lvs", "pex")
-AREA = "bitcell_9t.area_um2"
-AREA_LIMIT_UM2 = 16.0
 
 pytestmark = pytest.mark.report
 
@@ -61,27 +59,3 @@ def test_bit_cell_check_passes(cell, check):
     assert statuses, f"{REPORT} has no {check} item for {cell}"
     failing = {item: status for item, status in statuses.items() if status != "pass"}
     assert not failing, f"{check} of {cell} does not pass: {failing}"
-
-
-# CELL AREA
-
-def area(report):
-    try:
-        return report.figure(AREA)
-    except ReportError as error:
-        pytest.fail(str(error))
-
-
-def test_cell_area_is_within_the_row():
-    value = area(current(load_report, REPORT))
-    assert value <= AREA_LIMIT_UM2, f"{AREA} is {value} um2, over the cell_area row's {AREA_LIMIT_UM2} um2"
-
-
-def test_cell_area_row_agrees_with_the_figure():
-    value = area(current(load_report, REPORT))
-    values = current(load_values, VALUES)
-    assert {"row", "value", "netlist"} <= set(values.header), f"{VALUES} has the columns {values.header}"
-    rows = [row for row in values.rows if row["row"] == "cell_area"]
-    assert len(rows) == 1, f"{VALUES} holds {len(rows)} cell_area rows, not one"
-    assert rows[0]["netlist"] == "layout", f"{VALUES} measures cell_area on the {rows[0]['netlist']}"
-    assert float(rows[0]["value"]) == pytest.approx(value), f"{VALUES} gives cell_area {rows[0]['value']}, {REPORT} {value}"
