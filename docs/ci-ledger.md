@@ -4,21 +4,21 @@ CI runs `.ci/run` on a clean clone of main with an empty HOME. We time it on two
 
 ## Stages
 
-The run below is `.ci/run` on a clean clone of commit 387349d, on 2026-12-23, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN and exit status 0.
+The run below is `.ci/run` on a clean clone of commit ccee40e, on 2026-12-23, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN and exit status 0.
 
 | Stage | What runs | Time (s) |
 |---|---|---|
-| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 20.2 |
-| make | variant list, template cut under `klayout -zz`, bitcell_9t and bitcell_9t_2x2 | 5.0 |
-| pytest | `pytest -m "not report"`, 128 tests | 2.8 |
-| signoff | `signoff run signoff/tile.toml`, whole | 9.1 |
-| signoff, drc | kit KLayout decks on both cells | 8.5 |
-| signoff, lvs | Magic extraction and netgen on both cells | 0.9 |
-| signoff, pex | Magic extraction of both cells | 0.9 |
+| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 16.5 |
+| make | variant list, template cut under `klayout -zz`, bitcell_9t and bitcell_9t_2x2 | 3.4 |
+| pytest | `pytest -m "not report"`, 129 tests | 2.9 |
+| signoff | `signoff run signoff/tile.toml`, whole | 9.6 |
+| signoff, drc | kit KLayout decks on both cells | 8.9 |
+| signoff, lvs | Magic extraction and netgen on both cells | 0.7 |
+| signoff, pex | Magic extraction of both cells | 0.7 |
 | signoff, lock, spec, lef, rebuilt, goals, faults | file checks, the cell area row, nothing to run for the rest | 0.0 |
-| report tests | `pytest -m report`, 11 tests | 1.2 |
-| pending | printing signoff/pending | 0.4 |
-| total | | 38.4 |
+| report tests | `pytest -m report`, 9 tests | 1.5 |
+| pending | printing signoff/pending | 0.2 |
+| total | | 34.2 |
 
 The signoff checks run in parallel on the two cores, so their times add up to more than the signoff stage.
 
@@ -28,6 +28,6 @@ The signoff run holds no bench yet, so spec only reads the cell area from the la
 
 | Item | Time on two cores |
 |---|---|
-| This run | 38.4 s |
+| This run | 34.2 s |
 | Budget | 45 min |
 | Hard limit | 60 min |
