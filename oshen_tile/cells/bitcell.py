@@ -151,9 +151,9 @@ def layout(templates):
     contacts = {name: source_drain(instance) for name, instance in instances.items()}
 
     wells(drawing)
-    mdr_gate = gates(drawing, instances)
-    storage(drawing, contacts)
-    access(drawing, contacts, mdr_gate)
+    gate_contacts = gates(drawing, instances)
+    storage(drawing, contacts, gate_contacts)
+    access(drawing, contacts, gate_contacts)
     supplies(drawing, contacts)
     lines(drawing)
     labels(drawing)
@@ -178,52 +178,58 @@ def gate_box(instance):
     return int(xy[:, 0].min()), int(xy[:, 1].min()), int(xy[:, 0].max()), int(xy[:, 1].max())
 
 
-def gates(drawing, instances):
-    # Q gate: MP1 sits inside the wider MN1 gate, joined by a bridge
-    mp1 = gate_box(instances["MP1"])
-    mn1 = gate_box(instances["MN1"])
-    drawing.rect("GatPoly", mp1[0], mn1[3], mp1[2], mp1[1])
-    q_gate = (mp1[0] + mp1[2]) // 2
-    drawing.rect("GatPoly", q_gate - 150, Q_TRACK - 150, q_gate + 150, Q_TRACK + 150)
-    drawing.poly_contact(q_gate, Q_TRACK)
+def centre(box):
+    return (box[0] + box[2]) // 2
 
-    # QB gate: MP2 and MN2 on one column
-    mp2 = gate_box(instances["MP2"])
-    mn2 = gate_box(instances["MN2"])
-    drawing.rect("GatPoly", mp2[0], mn2[3], mp2[2], mp2[1])
-    qb_gate = (mp2[0] + mp2[2]) // 2
-    drawing.rect("GatPoly", qb_gate - 150, QB_TRACK - 150, qb_gate + 150, QB_TRACK + 150)
-    drawing.poly_contact(qb_gate, QB_TRACK)
+
+def joined_gate(drawing, upper, lower, track):
+    """One gate over both chains: a bridge as wide as the upper gate, and a contact on the track."""
+    drawing.rect("GatPoly", upper[0], lower[3], upper[2], upper[1])
+    x = centre(upper)
+    drawing.rect("GatPoly", x - 150, track - 150, x + 150, track + 150)
+    drawing.poly_contact(x, track)
+    return x
+
+
+def gates(drawing, instances):
+    """Draws every gate contact and returns the x of each."""
+    boxes = {name: gate_box(instance) for name, instance in instances.items()}
+    contacts = {
+        # MP1 sits inside the wider MN1 gate
+        "Q": joined_gate(drawing, boxes["MP1"], boxes["MN1"], Q_TRACK),
+        "QB": joined_gate(drawing, boxes["MP2"], boxes["MN2"], QB_TRACK),
+        "WWLb": centre(boxes["MNN"]),
+        "WWL": centre(boxes["MNP"]),
+        "MDR": centre(boxes["MDR"]),
+    }
 
     # WWLb on MNN, contacted below the pMOS chain
-    mnn = gate_box(instances["MNN"])
+    mnn = boxes["MNN"]
     drawing.rect("GatPoly", mnn[0], mnn[3], mnn[2], QB_TRACK + 150)
-    drawing.poly_contact(1890, QB_TRACK)
+    drawing.poly_contact(contacts["WWLb"], QB_TRACK)
 
     # WWL on MNP, contacted above the pMOS chain
-    mnp = gate_box(instances["MNP"])
-    mnp_centre = (mnp[0] + mnp[2]) // 2
-    drawing.rect("GatPoly", mnp_centre - 150, P_BOTTOM + 370, mnp_centre + 150, PAD_ROW + 150)
-    drawing.poly_contact(mnp_centre, PAD_ROW)
+    x = contacts["WWL"]
+    drawing.rect("GatPoly", x - 150, P_BOTTOM + 370, x + 150, PAD_ROW + 150)
+    drawing.poly_contact(x, PAD_ROW)
 
     # WWL on MAW and WL on MAR, contacted between the chains
-    maw = gate_box(instances["MAW"])
+    maw = boxes["MAW"]
     drawing.rect("GatPoly", maw[0], maw[3], maw[2], GATE_PAD + 150)
     drawing.poly_contact(WWL_COLUMN, GATE_PAD)
-    mar = gate_box(instances["MAR"])
+    mar = boxes["MAR"]
     drawing.rect("GatPoly", mar[0], mar[3], mar[2], GATE_PAD + 150)
     drawing.rect("GatPoly", WL_CONTACT - 150, GATE_PAD - 150, WL_CONTACT + 150, GATE_PAD + 150)
     drawing.poly_contact(WL_CONTACT, GATE_PAD)
 
     # QB on MDR, contacted above it
-    mdr = gate_box(instances["MDR"])
-    mdr_centre = (mdr[0] + mdr[2]) // 2
-    drawing.rect("GatPoly", mdr_centre - 150, P_BOTTOM + 370, mdr_centre + 150, P_BOTTOM + 730)
-    drawing.poly_contact(mdr_centre, P_BOTTOM + 580)
-    return mdr_centre
+    x = contacts["MDR"]
+    drawing.rect("GatPoly", x - 150, P_BOTTOM + 370, x + 150, P_BOTTOM + 730)
+    drawing.poly_contact(x, P_BOTTOM + 580)
+    return contacts
 
 
-def storage(drawing, contacts):
+def storage(drawing, contacts, gate_contacts):
     qb_n = contacts["MN1"]["S"]
     qb_p = contacts["MP1"]["S"]
     q_n = contacts["MNN"]["D"]
@@ -234,12 +240,12 @@ def storage(drawing, contacts):
     # QB: both drains, the QB gate, and up to the MDR jumper
     drawing.rect("Metal1", qb_n[0] - 80, N_TOP - 100, qb_n[0] + 80, P_BOTTOM + 280)
     drawing.rect("Metal1", qb_n[0] - 80, P_BOTTOM + 20, qb_p[0] + 80, P_BOTTOM + 280)
-    drawing.rect("Metal1", qb_n[0] - 80, QB_TRACK - 80, 1315, QB_TRACK + 80)
+    drawing.rect("Metal1", qb_n[0] - 80, QB_TRACK - 80, gate_contacts["QB"] + 150, QB_TRACK + 80)
     drawing.rect("Metal1", qb_p[0] - 150, P_BOTTOM + 20, qb_p[0] + 150, QB_LINE + 150)
     drawing.stack(qb_p[0], QB_LINE, "Metal4")
 
     # Q: the Q gate to both drains
-    drawing.rect("Metal1", 465, Q_TRACK - 80, q_n[0] + 80, Q_TRACK + 80)
+    drawing.rect("Metal1", gate_contacts["Q"] - 130, Q_TRACK - 80, q_n[0] + 80, Q_TRACK + 80)
     drawing.rect("Metal1", q_n[0] - 80, N_TOP - 100, q_n[0] + 80, Q_TRACK + 80)
     drawing.rect("Metal1", q_p[0] - 80, Q_TRACK - 80, q_p[0] + 80, P_BOTTOM + 100)
 
@@ -251,9 +257,10 @@ def storage(drawing, contacts):
     drawing.rect("Metal2", qi_n[0] - 100, qi_n[1] - 145, qi_n[0] + 100, qi_p[1] + 145)
 
 
-def access(drawing, contacts, mdr_gate):
+def access(drawing, contacts, gate_contacts):
     x_n = contacts["MAW"]["D"]
-    x_p = contacts["MDR"]["S"]
+    wwlb = gate_contacts["WWLb"]
+    mdr_gate = gate_contacts["MDR"]
     bl = contacts["MAR"]["D"]
     vvss = contacts["MDR"]["D"]
 
@@ -261,18 +268,18 @@ def access(drawing, contacts, mdr_gate):
     drawing.rect("Metal1", x_n[0] - 80, N_TOP - 100, x_n[0] + 80, P_BOTTOM + 100)
 
     # WWLb: MNN gate to its row line
-    drawing.rect("Metal1", 1740, N_TOP - 110, 2040, QB_TRACK + 80)
-    drawing.stack(1910, WWLB_LINE, "Metal3", pad_width=290, pad_height=500)
+    # The stack sits 20 nm right of the contact to keep its Metal2 clear of the QI jumper
+    drawing.rect("Metal1", wwlb - 150, N_TOP - 110, wwlb + 150, QB_TRACK + 80)
+    drawing.stack(wwlb + 20, WWLB_LINE, "Metal3", pad_width=290, pad_height=500)
 
     # WWL: MNP and MAW gates to the column line
-    drawing.rect("Metal1", 1670, PAD_ROW - 80, WWL_COLUMN + 150, PAD_ROW + 80)
+    drawing.rect("Metal1", gate_contacts["WWL"] - 130, PAD_ROW - 80, WWL_COLUMN + 150, PAD_ROW + 80)
     drawing.rect("Metal1", WWL_COLUMN - 150, PAD_ROW - 105, WWL_COLUMN + 150, PAD_ROW + 105)
     drawing.square("Via1", WWL_COLUMN, PAD_ROW, VIA)
     drawing.rect("Metal1", WWL_COLUMN - 150, GATE_PAD - 150, WWL_COLUMN + 150, GATE_PAD + 150)
     drawing.square("Via1", WWL_COLUMN, GATE_PAD, VIA)
 
     # WL: MAR gate to its row line
-
     drawing.rect("Metal1", WL_CONTACT - 130, GATE_PAD - 150, WL_CONTACT + 180, GATE_PAD + 150)
     drawing.square("Via1", WL_CONTACT, GATE_PAD, VIA)
     drawing.rect("Metal2", WL_CONTACT - 205, GATE_PAD - 145, WL_CONTACT + 205, WL_LINE + 145)

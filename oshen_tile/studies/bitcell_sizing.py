@@ -209,7 +209,8 @@ def control_write(name, data, pulse_ns):
     return lines
 
 
-def deck(sizes, corner, sample, pulse_ns):
+def deck(sizes, corner, sample, pulse_ns, netlist=None):
+    """The testbench of one sample; netlist replaces the schematic subcircuit, for the extracted cell."""
     process, temp = CORNERS[corner]
     library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
     models = os.path.join(
@@ -227,7 +228,7 @@ def deck(sizes, corner, sample, pulse_ns):
         f".param vdd={VDD}",
         ".option gmin=1e-15",
         "",
-        cell_subckt(sizes),
+        netlist or cell_subckt(sizes),
         "",
         "xcell bl wl wwl wwlb vvss q qb vdd 0 bitcell_9t",
         "vvdd vdd 0 {vdd}",
@@ -381,39 +382,45 @@ def evaluate(folder, log):
 
 
 # RUNS
-def run_one(sizes, corner, sample, pulse_ns, folder):
+def simulate(folder, name, text):
+    """Runs one deck in its own folder with the kit's models, one thread; returns the log and the CPU-seconds."""
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "bitcell.sp").write_text(deck(sizes, corner, sample, pulse_ns))
+    (folder / name).write_text(text)
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(
-            ["ngspice", "-b", "bitcell.sp"],
+            ["ngspice", "-b", name],
             cwd=folder,
             stdout=log,
             stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "ngspice.log").read_text()
-    if process.returncode != 0:
-        raise StudyError(f"ngspice exited with {process.returncode} in {folder}")
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise StudyError(f"ngspice exited with {returncode} in {folder}")
+    return (folder / "ngspice.log").read_text(), usage.ru_utime + usage.ru_stime
+
+
+def run_one(sizes, corner, sample, pulse_ns, folder, netlist=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    text, cpu = simulate(folder, "bitcell.sp", deck(sizes, corner, sample, pulse_ns, netlist))
     try:
         results = evaluate(folder, text)
     except StudyError as error:
         raise StudyError(f"{folder}: {error}") from None
-    results["cpu"] = usage.ru_utime + usage.ru_stime
+    results["cpu"] = cpu
     return corner, sample, results
 
 
-def run_all(sizes, corners, samples, pulses, build=BUILD / "chosen"):
+def run_all(sizes, corners, samples, pulses, build=BUILD / "chosen", netlist=None):
     check_columns(sizes)
     jobs = [(corner, sample) for corner in corners for sample in samples]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [
-            pool.submit(run_one, sizes, corner, sample, pulses[corner], build / corner / f"s{sample:02d}")
+            pool.submit(run_one, sizes, corner, sample, pulses[corner], build / corner / f"s{sample:02d}", netlist)
             for corner, sample in jobs
         ]
         outcomes = [future.result() for future in futures]

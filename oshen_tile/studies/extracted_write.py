@@ -32,22 +32,19 @@ def extracted_subckt(path=EXTRACTED):
 
 def run(view, corners, pulses, samples, netlist=None):
     """Least wm1 and mean - 3 sigma per corner and pulse, for one view of the cell."""
-    schematic = sizing.cell_subckt
     if view == "extracted":
-        text = netlist or extracted_subckt()
-        sizing.cell_subckt = lambda sizes: text
+        netlist = netlist or extracted_subckt()
+    else:
+        netlist = None
     table = {}
-    try:
-        for pulse in pulses:
-            widths = {corner: pulse for corner in sizing.CORNERS}
-            folder = BUILD / view / f"pulse_{pulse:g}ns"
-            results = sizing.run_all(sizing.SIZES, corners, samples, widths, folder)
-            for corner in corners:
-                values = [sample["wm1"] for sample in results[corner].values()]
-                _, _, bound = sizing.statistics(values)
-                table[(corner, pulse)] = (min(values), bound)
-    finally:
-        sizing.cell_subckt = schematic
+    for pulse in pulses:
+        widths = {corner: pulse for corner in sizing.CORNERS}
+        folder = BUILD / view / f"pulse_{pulse:g}ns"
+        results = sizing.run_all(sizing.SIZES, corners, samples, widths, folder, netlist)
+        for corner in corners:
+            values = [sample["wm1"] for sample in results[corner].values()]
+            _, _, bound = sizing.statistics(values)
+            table[(corner, pulse)] = (min(values), bound)
     return table
 
 

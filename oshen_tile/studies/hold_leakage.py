@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +19,7 @@ class LeakageError(ValueError):
 def deck(subckt, corner, state):
     process, temp = sizing.CORNERS[corner]
     q, qb = STATES[state]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
+    models = Path(sizing.pdk_root(), "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
     total = " + ".join(f"i({source})" for source in SUPPLIES)
     return "\n".join([
         f"bitcell_9t hold leakage, {corner}, {state}",
@@ -78,16 +76,11 @@ def run(view, corner):
     subckt = extracted_subckt() if view == "extracted" else sizing.cell_subckt(sizing.SIZES)
     figures = {}
     for state in STATES:
-        folder = BUILD / view / corner / state
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(sizing.spiceinit())
-        (folder / "leakage.sp").write_text(deck(subckt, corner, state))
-        process = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, capture_output=True, text=True,
-                                 env={**os.environ, "OMP_NUM_THREADS": "1"})
-        (folder / "ngspice.log").write_text(process.stdout + process.stderr)
-        if process.returncode != 0:
-            raise LeakageError(f"ngspice failed in {folder}")
-        figures[state] = parse(process.stdout, state)
+        try:
+            log, _ = sizing.simulate(BUILD / view / corner / state, "leakage.sp", deck(subckt, corner, state))
+        except sizing.StudyError as error:
+            raise LeakageError(str(error)) from None
+        figures[state] = parse(log, state)
     return figures
 
 

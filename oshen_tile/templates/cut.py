@@ -15,7 +15,7 @@ DROPPED = {(51, 0), (63, 0)}  # HeatTrans and TEXT markers carry nothing that DR
 # N+ 1 um away. We drop it and keep the tap as N+ active in the n-well, the form the kit's own
 # standard cells use as a well tie.
 DROPPED |= {(32, 0)}
-PIN_PURPOSE = 2
+PIN_PURPOSE = 2  # the PCells' pin shapes; our writer labels the ports itself
 ACTIV, POLY, METAL1 = (1, 0), (5, 0), (8, 0)
 
 
