@@ -14,4 +14,4 @@ Calibrating at another input level leaves a residual, because the trim acts thro
 
 Once the sense amplifier and periphery exist, the tile needs a calibration input that connects VREF to each muxed bitline with the column switches, precharge and write driver off, and one calibration run through the tile's own pins.
 This case must fail the design until that input and run exist and the datasheet gives the procedure.
-It is listed on signoff/pending as plan:miss:calibration_vref.
+It is listed on signoff/pending under plan:cell:periphery, the part that must carry the calibration input.

@@ -12,4 +12,4 @@ A cell whose read current is low under mismatch can leave the bitline above VREF
 | Stored value | 0, which reads as 1 |
 
 Once the tile and its benches exist, a mismatch bench of cell read current runs at every corner, and this case must fail the design until VREF and the SAE delay give the 4.26 sigma weak cell a swing beyond the residual offset.
-It is listed on signoff/pending as plan:miss:weak_cell_read.
+It is listed on signoff/pending under plan:cell:tile_16x16, the part that must carry the read-current bench.
