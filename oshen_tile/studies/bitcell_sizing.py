@@ -90,7 +90,7 @@ WORKERS = 4
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "studies" / "bitcell_sizing"
-DOC = ROOT / "docs" / "bitcell_sizing.md"
+DOC = ROOT / "doc" / "bitcell_sizing.md"
 
 # hold, row half-select, column half-select with BL low and high
 MODES = {

@@ -15,7 +15,7 @@ from oshen_tile.studies.bitcell_sizing import ALTERNATIVES, COLUMNS, DEVICES as 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "thresholds.sp"
 BUILD = ROOT / "build" / "studies" / "thresholds"
-DOC = ROOT / "docs" / "thresholds.md"
+DOC = ROOT / "doc" / "thresholds.md"
 COMMAND = "python -m oshen_tile.studies.thresholds"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")

@@ -49,9 +49,9 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 
 | Target | Study | Note |
 |---|---|---|
-| `make thresholds` | Vt and off current of sg13_lv nmos and pmos against channel length, at every corner | docs/thresholds.md |
-| `make sizing` | bit-cell sizing from write and hold margin at every corner | docs/bitcell_sizing.md |
-| `make cell-studies` | write margin of the extracted cell against the schematic, and hold leakage | docs/bitcell_9t.md |
+| `make thresholds` | Vt and off current of sg13_lv nmos and pmos against channel length, at every corner | doc/thresholds.md |
+| `make sizing` | bit-cell sizing from write and hold margin at every corner | doc/bitcell_sizing.md |
+| `make cell-studies` | write margin of the extracted cell against the schematic, and hold leakage | doc/bitcell_9t.md |
 
 `make cell-studies` first runs `signoff extract signoff/tile.toml bitcell_9t`, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
@@ -63,6 +63,6 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 | `benches/` | ngspice decks |
 | `signoff/` | tile.toml, tile_full.toml, the locked limits copies and pending |
 | `tests/` | pytest, with our own inputs under tests/cases and files from signoff under tests/fixtures |
-| `docs/` | the cell note, study notes, the review table and the CI ledger |
+| `doc/` | the cell note, study notes, the review table (design_review.rst) and the CI ledger |
 | `.ci/run` | CI entry |
 | `build/` | all that make and signoff write, not committed |
