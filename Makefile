@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts test test-code test-signoff test-report thresholds sizing cell-studies characterise clean
+.PHONY: all layouts test test-code test-signoff thresholds sizing cell-studies characterise clean
 
 all: layouts
 
@@ -32,16 +32,13 @@ build/cells.done: build/templates/templates.json $(SOURCES)
 layouts: build/cells.done
 
 # TESTS
-test: test-code test-signoff test-report
+test: test-code test-signoff
 
 test-code: layouts
-	$(PY) -m pytest -q -m "not report"
+	$(PY) -m pytest -q
 
 test-signoff: test-code
 	signoff run signoff/tile.toml
-
-test-report: test-signoff
-	$(PY) -m pytest -q -m report
 
 # STUDIES
 thresholds: $(VENV)/installed

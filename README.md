@@ -13,11 +13,12 @@ make
 make test
 ```
 
-`make` creates .venv, cuts every template and writes every layout and netlist into build/. `make test` runs in three steps, and make stops at the first that fails.
+`make` creates .venv, cuts every template and writes every layout and netlist into build/. `make test` runs in two steps, and make stops at the first that fails.
 
-1. pytest on our own code (`pytest -m "not report"`).
+1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv.
-3. The tests marked `report`, which read those two files. They fail when either is missing, cannot be read, or is older than build/gds and build/spice, and when drc, lvs or pex of `bitcell_9t` or `bitcell_9t_2x2` does not pass.
+
+The checks belong to signoff, and we do not test them again. The tests of our own figures that read the report will join as a third step once the first of them exists, which will be the trim-seed test of the sense amplifier. They read the report through oshen_tile/report.py, which raises ReportError when a file is missing or cannot be read and marks a file as stale when it is older than build/gds and build/spice.
 
 CI runs .ci/run, which installs the Debian packages it uses where they are missing, checks that the machine tools are on PATH, calls `make test` and then prints signoff/pending.
 
