@@ -1,0 +1,101 @@
+Review table
+============
+
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. Neither has been simulated, and their inputs are kept under tests/cases/review. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+
+The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1 Pattern ignores read data
+     - At ss and -40 C, SAE fires before the bitline has developed and DOUT is wrong, while errors stays 0 because only stored bits are counted.
+     - serious
+     - errors counts every DOUT bit of every read as well as every stored bit. SAE fires at one fixed delay after WLEN at every corner, stated in the Liberty view. t_wl_sense runs from WL at 50% to DOUT at 50% on a read whose DOUT changes, and bl_swing_mv is printed. A case with SAE fired too early must give errors above 0.
+     - Not built yet, tile issue (the pattern bench and its early-SAE case).
+   * - R2 Trim window
+     - With the range at 3.5 sigma of the untrimmed offset and a plain search, the residual row passes only for a small sigma, and the MSB fault is then caught in under half of the seed sets. The trim step also moves by about 0.6x to 1.6x across corners, which narrows the window further.
+     - serious
+     - The calibration ends on the nearer bracketing code. The step is measured at every corner first, taken from the residual budget where it is largest, and the range is taken from where it is smallest. The reach without the MSB is measured. The MSB fault is tried with the fixed seeds before it lands, aimed at the offset row with the smallest halved range, and the trim-seed test predicts the faulted figure and lists a miss where it cannot exceed 10 mV.
+     - Not built yet, sense amplifier issue (the sense_trim bench, the trim_msb_dropped fault and the trim-seed test).
+   * - R3 DC write margin
+     - A DC sweep of WWL flips the cell at 0.3 to 0.4 V at every corner, a margin near 450 mV, while a cell of trial sizing did not write a 1 in a 10 ns pulse at full WWL at ss and -40 C.
+     - serious
+     - wm1 is the least WWL level, found by bisection, at which a write pulse of the tile's width leaves the cell flipped after the loop closes again. The DC figure is kept as a study.
+     - Not built yet, bit-cell bench issue (the write_sweep bench). The extracted write study of Bit cell layout, section Extracted cell against the schematic (``make cell-studies``), already writes with timed pulses, but it is not that bench and no row reads it.
+   * - R4 Fault caught as an error
+     - With MNP and MNN held on, no sample flips by 1.5 V and every sample prints the same clipped value. signoff then raises an error for a statistic over equal samples, which is no catch.
+     - serious
+     - A cell that does not flip at 1.5 V prints VDD - 1.5 V less the shortfall of Q below inverter 1's switching point. The figure stays negative and moves with mismatch. A test runs the patched cell with samples and asserts negative, unequal values.
+     - Not built yet, bit-cell bench issue (the write_feedback_kept fault and its test).
+   * - R5 Test order
+     - The trim-seed test reads the short run's values, but ``make test`` ran pytest before signoff, and signoff empties its folder on every run. On a fresh clone the input is missing, and on a used tree it is stale.
+     - serious
+     - ``make test`` runs pytest, then signoff, then the tests that read report.json and values.csv, which fail on a missing or stale report.
+     - ``make test`` runs pytest on our own code and then ``signoff run signoff/tile.toml``. The third step, the tests of our own figures that read build/signoff/tile/report.json and spec/values.csv and fail on a missing or stale report, returns with the first such test (the trim-seed test of the sense amplifier). Until then R5 is covered only in its order, not by any test. The reader of our own figures (oshen_tile/report.py, tested in tests/test_report_reader.py) refuses a missing or garbled file and marks a stale one. Nothing of ours judges signoff's checks or verdict.
+   * - R6 CI budget
+     - The plan's own per-run figures summed to about 95 CPU-minutes before build and extraction, over 45 minutes on two cores and near the hard 60. Scaled from the measured array transient, a 16-access pattern on the extracted tile takes 13 to 26 CPU-minutes, near signoff's 30-minute time-out.
+     - serious
+     - The 0.6 V rows moved to the full form, and the short form has seven corners with 16 samples for the bit cell. Each bench has a CPU budget (the pattern 8 CPU-minutes, under 200 ns simulated, with only its probed nodes saved). A ledger of every CI stage, measured with two cores, is kept and renewed.
+     - In part. CI ledger, section Stages, times ``taskset -c 0,1 bash .ci/run`` on a clean clone for the stages built so far. The bench budgets and their stages are not built yet, and each issue that adds a bench adds its own.
+   * - R7 Gallery cannot be open
+     - signoff/primitives.toml has no locked pending rows, so any failing gallery item fails CI, and an analog configuration with no row is an error.
+     - serious
+     - The gallery joins ``make test`` only once it passes whole, with at least one binding row measured by a bench, and its runs stay under 3 CPU-minutes.
+     - Not built yet, primitives issue (signoff/primitives.toml and its benches).
+   * - R8 Full form unbudgeted
+     - All 15 corners with 40 samples and 15 pattern runs come to many CPU-hours, which no CI run can hold.
+     - serious
+     - The full form runs by ``make characterise`` (about 90 minutes on eight cores). Its results are committed with their commit under doc/runs/, and a release needs a full-form run on the release commit.
+     - Not built yet, characterisation issue. The ``make characterise`` target exists, but the full form has not been run and nothing is committed under doc/runs/.
+   * - R9 Latch-up rules and area
+     - A lone bit cell without ties breaks LU.b (N+ within 20 um of a substrate tie) and LU.a, and an area budget of exactly 16 um2 left no room for ties or for well overhang in the bounding box.
+     - serious
+     - The cell carries its own ties, shared with its mirrored neighbour at the edge. We plan 12 um2 for the bounding box over every layer, with shared diffusion and no end dummies.
+     - DRC passes for bitcell_9t alone and in bitcell_9t_2x2 in ``signoff run signoff/tile.toml``, and tests/test_bitcell_generator.py::test_layout_places_every_device_and_tap checks that both taps are placed. The same run gives bitcell_9t.area_um2 as 15.718 um2 against the specification's 16 um2 limit, so the 12 um2 plan is missed. Our own LU.b measurement is not built yet, characterisation issue.
+   * - R10 Bench start states
+     - The column half-select lobe reads high unless BL is set to its worst value. A 256-latch leakage run with no initial state can settle anywhere, while leakage depends on the data.
+     - serious
+     - The butterfly runs the column half-select with BL at 0 and at VDD. The leakage bench preloads all 0 and all 1 and prints both, so the worse is judged.
+     - Not built yet, bit-cell bench issue for the butterfly and tile issue for the leakage bench. The hold-leakage study of Bit cell layout, section Hold leakage (``make cell-studies``), takes one cell in each stored state, but it is not the tile's leakage bench.
+   * - S1 Calibration in use is a plain search
+     - With both inputs at VREF the tile reads only the offset's sign, so it cannot pick the nearer bracketing code. In the reviewer's quantisation model (untrimmed sigma 20 mV, 40 samples, an 8 mV step) the offset row passes in 99% of seed sets with the nearer code and in 8% with the plain search.
+     - high
+     - CAL puts a separate level VCAL on the muxed bitlines, and the procedure bisects VCAL at both bracketing codes, as sense_trim does.
+     - Not built yet, periphery issue and tile issue, with the procedure in the datasheet.
+   * - S2 Tile code check compares nothing
+     - The pattern run has nominal amplifiers, whose code is a tie between 7 and 8, so a swapped bank or a doubled step still lands within one code.
+     - medium
+     - The check imposes VCAL = VREF + 2.5 steps and compares the code with a nominal sense_trim run at the same input, within one code and on the same side of mid-scale, in ``make characterise``.
+     - Not built yet, tile issue.
+   * - S3 Weak-cell swing clips
+     - At ss and -40 C the sampled swing reaches the rail by 4 ns, so mean - 4.26 sigma of the swing gives 781 mV, while a cell at the 4.26 sigma read current gives 360 mV. A VREF set from the former misreads the weak cell.
+     - medium
+     - The read-current bench extrapolates the current, not the swing, and tests both the weak 0 and the 1 level against VREF with 10 mV each.
+     - Not built yet, tile issue (the read-current bench).
+   * - S4 VREF chosen after the trim is sized
+     - The trim step follows the input overdrive (7.4 mV at 0.75 V against 3.6 mV at 0.55 V at ss and -40 C in a simple StrongARM), so a VREF chosen later can halve the trim range after the offset rows are met.
+     - medium
+     - VREF is fixed now at VDD - 100 mV within 10 mV. The trim is measured there, and both ends of the tolerance run in ``make characterise``.
+     - Not built yet, sense amplifier issue, and characterisation issue for the tolerance ends.
+   * - S5 Passive crossing changes nothing
+     - The kit's res and cap corners set only the resistor and MIM models, which no block uses, and extracted wiring has no corner. The crossing would then repeat ss and -40 C, while the wiring (1.93 fF on QB) decides wm1 there.
+     - medium
+     - The wiring crossing scales extracted C and R by the kit's metal tolerance, or by 20% with that reason where the kit states none, and runs write_sweep at ss and -40 C first.
+     - Not built yet, characterisation issue.
+   * - Weak cell read
+     - A cell whose read current is low under mismatch can leave BL above VREF when SAE fires, so the tile misreads a stored 0 while every row passes. No row covers read current, and bl_swing has no limit. In the case's hand estimate at ss and -40 C, a cell 40% below nominal current drops BL by 90 mV, which leaves it 10 mV above VREF.
+     - not graded
+     - The tile gets a read-current bench at every short-form corner that extrapolates the cell's read current to 4.26 sigma. Our test fails unless the weak 0 level and the 1 level each lie 10 mV clear of VREF, and the SAE delay is set from it. This case overlaps S3, which fixes how the weak cell's level is taken.
+     - Not built yet, tile issue (pending row plan:cell:tile_16x16).
+   * - Calibration VREF
+     - The amplifier is calibrated with VREF on both inputs, but the tile has no path that puts VREF on the muxed bitline, so the calibration that signoff signs off cannot be done in use. Calibrating at another level leaves a residual of about 9 mV plus half a trim step in the case's hand estimate.
+     - not graded
+     - This case was found before S1, and the plan now answers it with the CAL input and a separate VCAL level (S1). With CAL high, VCAL drives every muxed bitline with the precharge, column switches and write drivers off, while VREF stays on the other input. The datasheet gives the procedure, and ``make characterise`` checks it once through the tile's pins (S2).
+     - Not built yet, periphery issue for the CAL and VCAL path (pending row plan:cell:periphery) and tile issue for the check through the pins.
