@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 # TEMPLATES
 build/templates/variants.json: $(VENV)/installed $(SOURCES)
-	$(PY) -m oshen_tile.templates.variants $@
+	$(PY) -m oshen_tile.cells.build --variants $@
 
 build/templates/templates.json: build/templates/variants.json oshen_tile/templates/cut.py oshen_tile/tech/kit.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd variants=$< -rd out=build/templates -r oshen_tile/templates/cut.py

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from oshen_tile.studies import bitcell_sizing
+from oshen_tile.studies import bitcell_sizing, common
 from oshen_tile.studies.bitcell_sizing import VDD, StudyError, snm
 
 FORCED = np.linspace(0.0, VDD, 401)
@@ -107,7 +107,7 @@ def test_mismatch_only_above_sample_zero(monkeypatch):
 
 def test_every_size_set_keeps_one_length_on_the_qb_column():
     bitcell_sizing.check_columns(bitcell_sizing.SIZES)
-    for _, sizes in bitcell_sizing.ALTERNATIVES.values():
+    for _, sizes in common.ALTERNATIVES.values():
         bitcell_sizing.check_columns(sizes)
     broken = dict(bitcell_sizing.SIZES, MN2=(0.15, 0.26))
     with pytest.raises(StudyError, match="qb column"):
@@ -120,7 +120,7 @@ def test_bridged_and_separate_gates_may_differ():
 
 
 def test_alternatives_change_only_what_they_name():
-    alternatives = bitcell_sizing.ALTERNATIVES
+    alternatives = common.ALTERNATIVES
     assert set(alternatives) == {
         "long_pull_ups", "short_access", "short_pull_down", "narrow_access", "all_short", "wide_write_access"
     }
@@ -132,13 +132,13 @@ def test_alternatives_change_only_what_they_name():
     assert changed == {"MAW"}
     assert {length for _, length in alternatives["all_short"][1].values()} == {0.13}
     with pytest.raises(StudyError, match="no device MX1"):
-        bitcell_sizing.resized(MX1=(0.15, 0.13))
+        common.resized(MX1=(0.15, 0.13))
 
 
 # NOMINAL RUN
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_nominal_run(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     _, _, results = bitcell_sizing.run_one(bitcell_sizing.SIZES, "tt", 0, 10.0, tmp_path)
     assert 0 < results["hsnm"] < 1e3 * VDD / 2
     assert 0 < results["wm1"] < 1e3 * VDD

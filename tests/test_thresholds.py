@@ -1,10 +1,8 @@
-import subprocess
-
 import numpy as np
 import pytest
 
 from oshen_tile.studies import thresholds
-from oshen_tile.studies.thresholds import Corner, StudyError
+from oshen_tile.studies.common import Corner, StudyError, simulate
 
 SWEEP = (0.0, 0.1, 0.2)
 STEADY = (0.01, 0.1, 10.0)
@@ -93,13 +91,9 @@ def test_unknown_value_raises():
         figures(output(extra=["id_nmos_l90 = 1E-9 1E-8 1E-7"]))
 
 
-def test_nonzero_exit_raises(tmp_path, monkeypatch):
-    deck = tmp_path / "thresholds.sp"
-    deck.write_text("bench\n.end\n")
-    failed = subprocess.CompletedProcess(args=[], returncode=1, stdout=output(), stderr="")
-    monkeypatch.setattr(thresholds.subprocess, "run", lambda *args, **kwargs: failed)
-    with pytest.raises(StudyError, match="exited with 1"):
-        thresholds.run_ngspice(deck)
+def test_nonzero_exit_raises(tmp_path):
+    with pytest.raises(StudyError, match="exited with 3"):
+        simulate(tmp_path, "quits.sp", "quits\nv1 a 0 1\nr1 a 0 1\n.control\nop\nquit 3\n.endc\n.end\n")
 
 
 # SECOND METHOD
@@ -117,12 +111,11 @@ echo id_extended = $&id
 
 
 def test_constant_current_vt_matches_sqrt_extrapolation(tmp_path):
-    deck = thresholds.write_run(Corner("tt", 27), tmp_path)
-    text = deck.read_text()
+    text = thresholds.deck(Corner("tt", 27))
     end = text.rindex(".end")
-    deck.write_text(text[:end] + EXTENSION + text[end:])
+    log, _ = simulate(tmp_path, "thresholds.sp", text[:end] + EXTENSION + text[end:])
 
-    values = thresholds.parse_output(thresholds.run_ngspice(deck))
+    values = thresholds.parse_output(log)
     vgs = values.pop("vgs_extended")
     root = np.sqrt(values.pop("id_extended"))
     vt = thresholds.corner_figures(values)["nmos", 130][0]

@@ -2,9 +2,8 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin, Rect
 
-from oshen_tile.studies.bitcell_sizing import DEVICES, SIZES
-from oshen_tile.tech import grids
-from oshen_tile.templates.variants import device
+from oshen_tile.tech import grids, kit
+from oshen_tile.templates.variants import CONTACTED_FINGER_NM, check, device
 
 LIBRARY = "oshen_tile"
 PORTS = ["BL", "WL", "WWL", "WWLb", "VVSS", "Q", "QB", "VDD", "VSS"]
@@ -46,6 +45,80 @@ class CellError(ValueError):
 
 
 # DEVICES
+# name, type, drain, gate, source, role
+DEVICES = [
+    ("MP1", "p", "QB", "Q", "VDD", "inverter 1 pull-up"),
+    ("MN1", "n", "QB", "Q", "VSS", "inverter 1 pull-down"),
+    ("MP2", "p", "QI", "QB", "VDD", "inverter 2 pull-up"),
+    ("MN2", "n", "QI", "QB", "VSS", "inverter 2 pull-down"),
+    ("MNP", "p", "Q", "WWL", "QI", "feedback pass"),
+    ("MNN", "n", "Q", "WWLb", "QI", "feedback pass"),
+    ("MAR", "n", "BL", "WL", "X", "access, read and write"),
+    ("MAW", "n", "X", "WWL", "Q", "access, write only"),
+    ("MDR", "n", "X", "QB", "VVSS", "read driver"),
+]
+KINDS = {name: kind for name, kind, *_ in DEVICES}
+
+# signed-off W and L in um
+SIZES = {
+    "MP1": (0.15, 0.13),
+    "MN1": (0.60, 0.50),
+    "MP2": (0.15, 0.13),
+    "MN2": (0.15, 0.13),
+    "MNP": (0.15, 0.26),
+    "MNN": (0.60, 0.50),
+    "MAR": (0.60, 0.26),
+    "MAW": (0.60, 0.50),
+    "MDR": (0.15, 0.13),
+}
+
+# MP2 and MN2 sit on one straight poly gate, so they share one length.
+# MP1 and MN1 join through a poly bridge and may differ, and the rest have gates of their own.
+SHARED_GATES = {"qb": ("MP2", "MN2")}
+
+# SLOTS
+# Both diffusion chains are packed: neighbours share their contacts, and the nMOS chain ends half the
+# active space (Act.b) from both cell edges, so a chain device holds its drawn W and L exactly.
+# MDR has a diffusion of its own. Its contacts' Metal1 is centred 0.15 um above the row and grows
+# with a width over 0.26 um, so the width stops where that Metal1 comes within M1.b of the gate pad above.
+MDR_GATE_PAD = (460, 760)       # Metal1 above the bottom of the pMOS row
+MDR_CONTACT_CENTRE = 150
+
+
+def room():
+    """Least and greatest W and L in um that each device's place in the frame holds."""
+    slots = {name: ((width, width), (length, length)) for name, (width, length) in SIZES.items()}
+    half = MDR_GATE_PAD[0] - round(kit.rule("M1_b") * 1000) - MDR_CONTACT_CENTRE
+    widest = min(2 * half, CONTACTED_FINGER_NM - 10) // 10 * 10
+    slots["MDR"] = ((kit.rule("nmos_minW"), widest / 1000), (SIZES["MDR"][1], SIZES["MDR"][1]))
+    return slots
+
+
+def checked(sizes=None):
+    """The sizes, or the signed-off set, once every device has a size that its slot holds."""
+    if sizes is None:
+        return dict(SIZES)
+    sizes = dict(sizes)
+    missing = [name for name in SIZES if name not in sizes]
+    unknown = sorted(set(sizes) - set(SIZES))
+    if missing:
+        raise CellError(f"bitcell_9t: no size for {', '.join(missing)}")
+    if unknown:
+        raise CellError(f"bitcell_9t: no device {', '.join(unknown)} in the cell")
+    for name, slot in room().items():
+        try:
+            width, length = sizes[name]
+            check(device_of(name, sizes), kit.rules())
+        except (TypeError, ValueError) as error:
+            raise CellError(f"bitcell_9t: {name} has no drawable size {sizes[name]!r}: {error}") from None
+        for what, value, (least, most) in zip(("width", "length"), (width, length), slot):
+            if not round(least * 1000) <= round(value * 1000) <= round(most * 1000):
+                held = f"exactly {least:g} um" if least == most else f"{least:g} to {most:g} um"
+                raise CellError(f"bitcell_9t: {name} {what} {value:g} um does not fit its slot, which holds {held}")
+    return sizes
+
+
+# PLACEMENT
 # name: origin of the active box, net on the left contact, net on the right contact
 PLACEMENT = {
     "MN1": ((-150, N_TOP - 600), "QB", "VSS"),
@@ -62,16 +135,15 @@ TAPS = {
     "TAPN": ("ptap1", (0.72, 0.30), (1000, -150)),
     "TAPP": ("ntap1", (0.78, 0.30), (490, TOP - 150)),
 }
-KINDS = {name: kind for name, kind, *_ in DEVICES}
 
 
-def device_of(name):
-    width, length = SIZES[name]
+def device_of(name, sizes=SIZES):
+    width, length = sizes[name]
     return device("pmos" if KINDS[name] == "p" else "nmos", width, length)
 
 
-def variant_name(name):
-    return device_of(name).name
+def variant_name(name, sizes=SIZES):
+    return device_of(name, sizes).name
 
 
 def tap_name(tap):
@@ -79,8 +151,9 @@ def tap_name(tap):
     return device(pcell, width, length).name
 
 
-def variants():
-    chosen = {variant_name(name): device_of(name) for name in PLACEMENT}
+def variants(sizes=None):
+    sizes = checked(sizes)
+    chosen = {variant_name(name, sizes): device_of(name, sizes) for name in PLACEMENT}
     for tap in TAPS:
         pcell, (width, length), _ = TAPS[tap]
         chosen[tap_name(tap)] = device(pcell, width, length)
@@ -140,12 +213,13 @@ class Drawing:
 
 
 # LAYOUT
-def layout(templates):
+def layout(templates, sizes=None):
+    sizes = checked(sizes)
     drawing = Drawing("bitcell_9t", templates)
     instances = {}
     check_topology()
     for name, (origin, _, _) in PLACEMENT.items():
-        instances[name] = drawing.place(name, variant_name(name), origin)
+        instances[name] = drawing.place(name, variant_name(name, sizes), origin)
     for tap, (_, _, origin) in TAPS.items():
         drawing.place(tap, tap_name(tap), origin)
     contacts = {name: source_drain(instance) for name, instance in instances.items()}
@@ -293,7 +367,7 @@ def access(drawing, contacts, gate_contacts):
 
     # QB to the read driver gate
     # The stack sits left of the gate contact to keep the jumper's end clear of BL
-    drawing.rect("Metal1", mdr_gate - 245, P_BOTTOM + 460, mdr_gate + 150, P_BOTTOM + 760)
+    drawing.rect("Metal1", mdr_gate - 245, P_BOTTOM + MDR_GATE_PAD[0], mdr_gate + 150, P_BOTTOM + MDR_GATE_PAD[1])
     drawing.stack(mdr_gate - 95, QB_LINE, "Metal4")
 
     # BL: MAR drain up to the column line
@@ -347,15 +421,20 @@ def labels(drawing):
 
 
 # NETLIST
-def netlist():
+def subckt(sizes):
+    """The subcircuit at any sizes, for studies of sets that the frame does not hold."""
     lines = [f".subckt bitcell_9t {' '.join(PORTS)}"]
     for name, kind, drain, gate, source, _ in DEVICES:
-        width, length = SIZES[name]
+        width, length = sizes[name]
         model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
         bulk = "VDD" if kind == "p" else "VSS"
-        lines.append(f"X{name} {drain} {gate} {source} {bulk} {model} w={width:.2f}u l={length:.2f}u ng=1 m=1")
+        lines.append(f"X{name} {drain} {gate} {source} {bulk} {model} w={width:.3f}u l={length:.3f}u ng=1")
     lines.append(".ends bitcell_9t")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines)
+
+
+def netlist(sizes=None):
+    return subckt(checked(sizes)) + "\n"
 
 
 # ARRAY

@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,77 +7,18 @@ from pathlib import Path
 
 import numpy as np
 
-
-class StudyError(RuntimeError):
-    pass
-
-
-SIZES = {
-    "MP1": (0.15, 0.13),
-    "MN1": (0.60, 0.50),
-    "MP2": (0.15, 0.13),
-    "MN2": (0.15, 0.13),
-    "MNP": (0.15, 0.26),
-    "MNN": (0.60, 0.50),
-    "MAR": (0.60, 0.26),
-    "MAW": (0.60, 0.50),
-    "MDR": (0.15, 0.13),
-}
-
-DEVICES = [
-    ("MP1", "p", "QB", "Q", "VDD", "inverter 1 pull-up"),
-    ("MN1", "n", "QB", "Q", "VSS", "inverter 1 pull-down"),
-    ("MP2", "p", "QI", "QB", "VDD", "inverter 2 pull-up"),
-    ("MN2", "n", "QI", "QB", "VSS", "inverter 2 pull-down"),
-    ("MNP", "p", "Q", "WWL", "QI", "feedback pass"),
-    ("MNN", "n", "Q", "WWLb", "QI", "feedback pass"),
-    ("MAR", "n", "BL", "WL", "X", "access, read and write"),
-    ("MAW", "n", "X", "WWL", "Q", "access, write only"),
-    ("MDR", "n", "X", "QB", "VVSS", "read driver"),
-]
-
-# MP2 and MN2 sit on one straight poly gate, so they share one length.
-# MP1 and MN1 join through a poly bridge and may differ, and the rest have gates of their own.
-COLUMNS = {"qb": ("MP2", "MN2")}
-
-
-def resized(**changes):
-    unknown = sorted(set(changes) - set(SIZES))
-    if unknown:
-        raise StudyError(f"no device {', '.join(unknown)} in the cell")
-    return {**SIZES, **changes}
+from oshen_tile.cells.bitcell import DEVICES, SHARED_GATES, SIZES, subckt
+from oshen_tile.studies import thresholds
+from oshen_tile.studies.common import ALTERNATIVES, CORNERS, VDD, StudyError, models, simulate
 
 
 def check_columns(sizes):
-    for column, names in COLUMNS.items():
+    for column, names in SHARED_GATES.items():
         lengths = {sizes[name][1] for name in names}
         if len(lengths) != 1:
             raise StudyError(f"{column} column mixes lengths {sorted(lengths)} over {', '.join(names)}")
 
 
-ALTERNATIVES = {
-    "long_pull_ups": (
-        "previous sizes, MP1, MNP and MAR at L 0.5 um, MN1 0.45 um and MAW 0.9 um wide",
-        resized(MP1=(0.15, 0.50), MNP=(0.15, 0.50), MN1=(0.45, 0.50), MAW=(0.90, 0.50), MAR=(0.60, 0.50)),
-    ),
-    "short_access": ("MAW and MAR at L 0.26 um", resized(MAW=(0.60, 0.26), MAR=(0.60, 0.26))),
-    "short_pull_down": ("MN1 at L 0.26 um", resized(MN1=(0.60, 0.26))),
-    "narrow_access": ("MAW 0.3 um wide", resized(MAW=(0.30, 0.50))),
-    "all_short": ("every L 0.13 um", {name: (width, 0.13) for name, (width, _) in SIZES.items()}),
-    "wide_write_access": ("MAW 0.9 um wide", resized(MAW=(0.90, 0.50))),
-}
-
-CORNERS = {
-    "tt": ("tt", 27),
-    "ss_cold": ("ss", -40),
-    "ff_hot": ("ff", 125),
-    "sf_cold": ("sf", -40),
-    "sf_hot": ("sf", 125),
-    "fs_cold": ("fs", -40),
-    "fs_hot": ("fs", 125),
-}
-
-VDD = 0.8
 WWL_MAX = 1.5
 PULSE_NS = {corner: 10.0 for corner in CORNERS}
 EDGE_NS = 0.1
@@ -100,25 +39,6 @@ MODES = {
     "column_bl1": {"wl": 0, "wwlb": VDD, "vvss": VDD, "wwl": VDD, "bl": VDD},
 }
 SIGNALS = ["wl", "wwlb", "vvss", "wwl", "bl"]
-
-
-def pdk_root():
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
-
-
-# NETLIST
-def cell_subckt(sizes):
-    lines = [".subckt bitcell_9t BL WL WWL WWLb VVSS Q QB VDD VSS"]
-    for name, kind, drain, gate, source, _ in DEVICES:
-        width, length = sizes[name]
-        bulk = "VDD" if kind == "p" else "VSS"
-        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-        lines.append(
-            f"X{name} {drain} {gate} {source} {bulk} {model} "
-            f"w={width:.3f}u l={length:.3f}u ng=1"
-        )
-    lines.append(".ends bitcell_9t")
-    return "\n".join(lines)
 
 
 def pulse_timing(pulse_ns):
@@ -213,13 +133,10 @@ def deck(sizes, corner, sample, pulse_ns, netlist=None):
     """The testbench of one sample; netlist replaces the schematic subcircuit, for the extracted cell."""
     process, temp = CORNERS[corner]
     library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
-    models = os.path.join(
-        pdk_root(), "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    )
     start, flat, _, _ = pulse_timing(pulse_ns)
     lines = [
         f"bitcell_9t sizing, {corner}, sample {sample}",
-        f".lib {models} {library}",
+        f".lib {models()} {library}",
     ]
     if sample:
         lines.append(f".option seed={sample}")
@@ -228,7 +145,7 @@ def deck(sizes, corner, sample, pulse_ns, netlist=None):
         f".param vdd={VDD}",
         ".option gmin=1e-15",
         "",
-        netlist or cell_subckt(sizes),
+        netlist or subckt(sizes),
         "",
         "xcell bl wl wwl wwlb vvss q qb vdd 0 bitcell_9t",
         "vvdd vdd 0 {vdd}",
@@ -266,17 +183,6 @@ def deck(sizes, corner, sample, pulse_ns, netlist=None):
     lines += control_write("wm0", 0, pulse_ns)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def spiceinit():
-    pdk = os.path.join(pdk_root(), "ihp-sg13g2")
-    template = Path(pdk, "libs.tech/ngspice/.spiceinit").read_text()
-    lines = [
-        line.replace("$PDK_ROOT/$PDK", pdk)
-        for line in template.splitlines()
-        if line.startswith("osdi")
-    ]
-    return "\n".join(lines + ["set num_threads=1", ""])
 
 
 # MEASUREMENT
@@ -382,26 +288,6 @@ def evaluate(folder, log):
 
 
 # RUNS
-def simulate(folder, name, text):
-    """Runs one deck in its own folder with the kit's models, one thread; returns the log and the CPU-seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / name).write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(
-            ["ngspice", "-b", name],
-            cwd=folder,
-            stdout=log,
-            stderr=subprocess.STDOUT,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
-    if returncode != 0:
-        raise StudyError(f"ngspice exited with {returncode} in {folder}")
-    return (folder / "ngspice.log").read_text(), usage.ru_utime + usage.ru_stime
-
-
 def run_one(sizes, corner, sample, pulse_ns, folder, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
@@ -453,9 +339,6 @@ SNM_MODES = {
 
 
 def device_figures():
-    # Imported here because the threshold study imports SIZES from this module.
-    from oshen_tile.studies import thresholds
-
     corner = thresholds.Corner("tt", 27)
     return thresholds.run_corner(corner, BUILD / "thresholds" / corner.name)
 

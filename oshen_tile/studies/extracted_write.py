@@ -2,7 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from oshen_tile.cells.bitcell import PORTS, SIZES
 from oshen_tile.studies import bitcell_sizing as sizing
+from oshen_tile.studies.common import CORNERS as SHORT_FORM, StudyError
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted" / "bitcell_9t.spice"
@@ -24,9 +26,8 @@ def extracted_subckt(path=EXTRACTED):
     if not lines or not lines[0].lower().startswith(".subckt bitcell_9t ") or lines[-1].lower() != ".ends bitcell_9t":
         raise ExtractedError(f"{path} holds no complete subcircuit bitcell_9t")
     ports = lines[0].split()[2:]
-    wanted = ["BL", "WL", "WWL", "WWLb", "VVSS", "Q", "QB", "VDD", "VSS"]
-    if ports != wanted:
-        raise ExtractedError(f"{path}: ports {' '.join(ports)} differ from {' '.join(wanted)}")
+    if ports != PORTS:
+        raise ExtractedError(f"{path}: ports {' '.join(ports)} differ from {' '.join(PORTS)}")
     return "\n".join(lines)
 
 
@@ -38,9 +39,9 @@ def run(view, corners, pulses, samples, netlist=None):
         netlist = None
     table = {}
     for pulse in pulses:
-        widths = {corner: pulse for corner in sizing.CORNERS}
+        widths = {corner: pulse for corner in SHORT_FORM}
         folder = BUILD / view / f"pulse_{pulse:g}ns"
-        results = sizing.run_all(sizing.SIZES, corners, samples, widths, folder, netlist)
+        results = sizing.run_all(SIZES, corners, samples, widths, folder, netlist)
         for corner in corners:
             values = [sample["wm1"] for sample in results[corner].values()]
             _, _, bound = sizing.statistics(values)
@@ -76,5 +77,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ExtractedError, sizing.StudyError) as error:
+    except (ExtractedError, StudyError) as error:
         sys.exit(f"extracted_write: {error}")

@@ -3,12 +3,13 @@ import re
 import sys
 from pathlib import Path
 
-from oshen_tile.studies import bitcell_sizing as sizing
+from oshen_tile.cells.bitcell import SIZES, subckt
+from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, simulate
 from oshen_tile.studies.extracted_write import ExtractedError, extracted_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "studies" / "hold_leakage"
-STATES = {"q0": (0.0, sizing.VDD), "q1": (sizing.VDD, 0.0)}
+STATES = {"q0": (0.0, VDD), "q1": (VDD, 0.0)}
 SUPPLIES = ["vdd", "vbl", "vvvss", "vwwlb"]
 
 
@@ -17,15 +18,14 @@ class LeakageError(ValueError):
 
 
 def deck(subckt, corner, state):
-    process, temp = sizing.CORNERS[corner]
+    process, temp = CORNERS[corner]
     q, qb = STATES[state]
-    models = Path(sizing.pdk_root(), "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
     total = " + ".join(f"i({source})" for source in SUPPLIES)
     return "\n".join([
         f"bitcell_9t hold leakage, {corner}, {state}",
-        f".lib {models} mos_{process}",
+        f".lib {models()} mos_{process}",
         f".temp {temp}",
-        f".param vdd={sizing.VDD}",
+        f".param vdd={VDD}",
         "",
         subckt,
         "",
@@ -66,19 +66,19 @@ def parse(log, state):
     if not results["pa"] >= 0:
         raise LeakageError(f"a hold current of {results['pa']} A is no leakage figure")
     # A latch that settled on the other side would report the other state's leakage
-    held = results["q"] > sizing.VDD / 2
-    if held != (STATES[state][0] > sizing.VDD / 2):
+    held = results["q"] > VDD / 2
+    if held != (STATES[state][0] > VDD / 2):
         raise LeakageError(f"the latch did not hold state {state} (Q at {results['q']:.3f} V)")
     return results["pa"] * 1e12
 
 
 def run(view, corner):
-    subckt = extracted_subckt() if view == "extracted" else sizing.cell_subckt(sizing.SIZES)
+    cell = extracted_subckt() if view == "extracted" else subckt(SIZES)
     figures = {}
     for state in STATES:
         try:
-            log, _ = sizing.simulate(BUILD / view / corner / state, "leakage.sp", deck(subckt, corner, state))
-        except sizing.StudyError as error:
+            log, _ = simulate(BUILD / view / corner / state, "leakage.sp", deck(cell, corner, state))
+        except StudyError as error:
             raise LeakageError(str(error)) from None
         figures[state] = parse(log, state)
     return figures
@@ -86,7 +86,7 @@ def run(view, corner):
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m oshen_tile.studies.hold_leakage")
-    parser.add_argument("--corners", nargs="+", default=list(sizing.CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     args = parser.parse_args()
     print("| Corner | Schematic, Q = 0 (pA) | Schematic, Q = 1 (pA) | Extracted, Q = 0 (pA) | Extracted, Q = 1 (pA) |")
     print("|---|---|---|---|---|")

@@ -1,16 +1,14 @@
 import concurrent.futures
 import math
-import os
 import re
-import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from oshen_tile.studies.bitcell_sizing import ALTERNATIVES, COLUMNS, DEVICES as CELL_DEVICES, SIZES
+from oshen_tile.cells.bitcell import DEVICES as CELL_DEVICES, SHARED_GATES, SIZES
+from oshen_tile.studies.common import ALTERNATIVES, PROCESSES, TEMPERATURES, Corner, StudyError, all_corners, models, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "thresholds.sp"
@@ -18,14 +16,11 @@ BUILD = ROOT / "build" / "studies" / "thresholds"
 DOC = ROOT / "doc" / "thresholds.md"
 COMMAND = "python -m oshen_tile.studies.thresholds"
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (-40, 27, 125)
 DEVICES = ("nmos", "pmos")
 LENGTHS_NM = (130, 180, 260, 500, 1000, 2000)
 WIDTH_UM = 1.0
 CURRENT_PER_SQUARE = 100e-9
 WORKERS = 3
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PAPER_VT_RATIO = 1.3
 PAPER_HIGH_VT = ("MP1", "MN1", "MP2", "MN2", "MDR")
 
@@ -43,29 +38,6 @@ ASSIGNMENT = re.compile(r"([a-z][a-z0-9_]*) = (\S.*)")
 ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
-class StudyError(RuntimeError):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temperature: int
-
-    @property
-    def name(self):
-        sign = "m" if self.temperature < 0 else ""
-        return f"{self.process}_{sign}{abs(self.temperature)}"
-
-    @property
-    def label(self):
-        return f"{self.process} {self.temperature}"
-
-
-def corners():
-    return [Corner(process, temperature) for process in PROCESSES for temperature in TEMPERATURES]
-
-
 def target_current(length_nm):
     return CURRENT_PER_SQUARE * WIDTH_UM / (length_nm / 1000)
 
@@ -77,41 +49,12 @@ def supply():
     return float(match.group(1))
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    return Path(root)
+# DECK
 
-
-# DECK AND RUN FOLDER
-
-def write_run(corner, folder):
-    ngspice = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder.mkdir(parents=True, exist_ok=True)
-
+def deck(corner):
     title, body = BENCH.read_text().split("\n", 1)
-    header = [
-        f".lib {ngspice / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".temp {corner.temperature}",
-    ]
-    deck = folder / "thresholds.sp"
-    deck.write_text("\n".join([title, *header, body]))
-
-    spiceinit = ["set num_threads=1"] + [f"osdi {ngspice / 'osdi' / model}" for model in OSDI_MODELS]
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-    return deck
-
-
-def run_ngspice(deck):
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=600
-    )
-    text = result.stdout + "\n" + result.stderr
-    deck.with_suffix(".out").write_text(text)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode} on {deck}")
-    return text
+    header = [f".lib {models()} mos_{corner.process}", f".temp {corner.temperature}"]
+    return "\n".join([title, *header, body])
 
 
 # PARSER
@@ -200,7 +143,7 @@ def corner_figures(values):
 # STUDY
 
 def run_corner(corner, folder):
-    text = run_ngspice(write_run(corner, folder))
+    text, _ = simulate(folder, "thresholds.sp", deck(corner))
     figures = corner_figures(parse_output(text))
 
     temperatures = {float(value) for value in ANALYSIS_TEMPERATURE.findall(text)}
@@ -211,7 +154,7 @@ def run_corner(corner, folder):
 
 def run_study(build=BUILD):
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {corner: pool.submit(run_corner, corner, build / corner.name) for corner in corners()}
+        futures = {corner: pool.submit(run_corner, corner, build / corner.name) for corner in all_corners()}
         return {corner: future.result() for corner, future in futures.items()}
 
 
@@ -283,7 +226,7 @@ def mapping(results):
 
 def cell_table(results):
     nominal = results[Corner("tt", 27)]
-    partners = {name: [other for other in names if other != name] for names in COLUMNS.values() for name in names}
+    partners = {name: [other for other in names if other != name] for names in SHARED_GATES.values() for name in names}
     lines = [
         "| Device | Paper's class | Shares its length with | L (µm) | Vt at tt 27 °C (V) | Ioff at tt 27 °C (pA/µm) |",
         "| --- | --- | --- | ---: | ---: | ---: |",
@@ -314,7 +257,7 @@ def picoamps(value):
 
 
 def table(results, column, formatter):
-    order = corners()
+    order = all_corners()
     lines = [
         "| Device | L (µm) | " + " | ".join(corner.label for corner in order) + " |",
         "| --- | ---: | " + " | ".join("---:" for _ in order) + " |",

@@ -1,5 +1,4 @@
 import json
-import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -80,13 +79,3 @@ def write(variants, path, rules):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
 
-
-def main(argv):
-    from oshen_tile.cells import library
-    from oshen_tile.tech import kit
-
-    write(library.templates_needed(), argv[1], kit.rules())
-
-
-if __name__ == "__main__":
-    main(sys.argv)

@@ -1,0 +1,105 @@
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from oshen_tile.cells.bitcell import SIZES
+from oshen_tile.tech import kit
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+VDD = 0.8
+
+# CORNERS
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+
+# the short form of the specification
+CORNERS = {
+    "tt": ("tt", 27),
+    "ss_cold": ("ss", -40),
+    "ff_hot": ("ff", 125),
+    "sf_cold": ("sf", -40),
+    "sf_hot": ("sf", 125),
+    "fs_cold": ("fs", -40),
+    "fs_hot": ("fs", 125),
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temperature: int
+
+    @property
+    def name(self):
+        sign = "m" if self.temperature < 0 else ""
+        return f"{self.process}_{sign}{abs(self.temperature)}"
+
+    @property
+    def label(self):
+        return f"{self.process} {self.temperature}"
+
+
+def all_corners():
+    return [Corner(process, temperature) for process in PROCESSES for temperature in TEMPERATURES]
+
+
+# SIZE SETS
+def resized(**changes):
+    unknown = sorted(set(changes) - set(SIZES))
+    if unknown:
+        raise StudyError(f"no device {', '.join(unknown)} in the cell")
+    return {**SIZES, **changes}
+
+
+ALTERNATIVES = {
+    "long_pull_ups": (
+        "previous sizes, MP1, MNP and MAR at L 0.5 um, MN1 0.45 um and MAW 0.9 um wide",
+        resized(MP1=(0.15, 0.50), MNP=(0.15, 0.50), MN1=(0.45, 0.50), MAW=(0.90, 0.50), MAR=(0.60, 0.50)),
+    ),
+    "short_access": ("MAW and MAR at L 0.26 um", resized(MAW=(0.60, 0.26), MAR=(0.60, 0.26))),
+    "short_pull_down": ("MN1 at L 0.26 um", resized(MN1=(0.60, 0.26))),
+    "narrow_access": ("MAW 0.3 um wide", resized(MAW=(0.30, 0.50))),
+    "all_short": ("every L 0.13 um", {name: (width, 0.13) for name, (width, _) in SIZES.items()}),
+    "wide_write_access": ("MAW 0.9 um wide", resized(MAW=(0.90, 0.50))),
+}
+
+
+# NGSPICE
+def models():
+    return kit.root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+def spiceinit():
+    """The kit's OSDI models, with one thread a run."""
+    folder = str(kit.root())
+    template = (kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    lines = [line.replace("$PDK_ROOT/$PDK", folder) for line in template.splitlines() if line.startswith("osdi")]
+    if not lines:
+        raise StudyError("the kit's .spiceinit loads no OSDI model")
+    return "\n".join(lines + ["set num_threads=1", ""])
+
+
+def simulate(folder, name, text):
+    """Runs one deck in its own folder with the kit's models, one thread; returns the log and the CPU-seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / name).write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(
+            ["ngspice", "-b", name],
+            cwd=folder,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise StudyError(f"ngspice exited with {returncode} in {folder}")
+    return (folder / "ngspice.log").read_text(), usage.ru_utime + usage.ru_stime
