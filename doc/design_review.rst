@@ -1,9 +1,9 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. Neither has been simulated, and their inputs are kept under tests/cases/review. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The last two rows are notes that the review of the second revision made beside its findings. Neither has been simulated, and their inputs are kept under tests/cases/review. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
-The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
+The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases and the two notes were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,13 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - This case was found before S1, and the plan now answers it with the CAL input and a separate VCAL level (S1). With CAL high, VCAL drives every muxed bitline with the precharge, column switches and write drivers off, while VREF stays on the other input. The datasheet gives the procedure, and ``make characterise`` checks it once through the tile's pins (S2).
      - Not built yet, periphery issue for the CAL and VCAL path (pending row plan:cell:periphery) and tile issue for the check through the pins.
+   * - Study sets outside the frame
+     - The sizing study's long_pull_ups set (MAR, MP1 and MNP at 0.5 um long) does not fit the cell's frame, so a study that draws its netlist through the generator cannot run it.
+     - not graded
+     - The generator refuses a size that its slot cannot hold, and the studies write their netlists through ``bitcell.subckt``, which does not check the frame. MAR at 0.5 um stays a listed miss, because the packed nMOS chain leaves MAR no room.
+     - tests/test_bitcell_generator.py::test_size_past_its_slot_is_refused and the listed miss test_long_access_reaches_netlist (plan:miss:bitcell_long_access). The sizing study ran long_pull_ups through ``bitcell.subckt`` (Bit cell sizing, section Alternatives).
+   * - LU.b stricter than the deck
+     - The specification holds every part of an N+ area outside a well within 20 um of a substrate tie, while the kit's deck passes an area that only touches the 20 um zone, so the deck alone can pass a long N+ strip that the specification refuses.
+     - not graded
+     - Our own KLayout measurement follows the specification's wording, and keeps a long N+ strip that the deck passes and ours refuses as a test of the difference.
+     - Not built yet, characterisation issue (pending row plan:check:latchup_tie_distance).

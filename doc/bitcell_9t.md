@@ -55,6 +55,31 @@ Our ntap1 template has the nBuLay removed.
 The kit's PCell draws that layer, which would bring a 1 um width rule and a 1 um space to unrelated N+.
 Without it the tap is N+ active in the n-well, which is how the kit's standard cells tie their wells.
 
+## Sizes
+
+The generator draws the cell and writes its netlist at a mapping of device name to W and L in um, `bitcell.layout(templates, sizes)` and `bitcell.netlist(sizes)`, and takes the signed-off set (SIZES in oshen_tile/cells/bitcell.py) when none is given.
+The studies import that set and pass their own sets to `bitcell.subckt`, which does not check the frame, because some of their sets do not fit it.
+A size that its slot cannot hold is refused with the device and the room of the slot.
+
+Both diffusion chains are packed.
+Neighbours share their contacts, and the nMOS chain ends 0.105 um, half of Act.b, from both cell edges, so every chain device holds exactly its drawn W and L.
+MDR has a diffusion of its own and can be widened.
+Its contact Metal1 is centred 0.15 um above the bottom of the pMOS row and grows with a width over 0.26 um, while the Metal1 pad of its gate contact starts 0.46 um above that bottom, so M1.b (0.18 um) stops the width at 0.26 um.
+
+| Device | Slot holds W (um) | Slot holds L (um) |
+|---|---|---|
+| MP1, MP2, MN2, MNP, MNN, MAR, MAW, MN1 | the signed-off W only | the signed-off L only |
+| MDR | 0.15 to 0.26, on a 10 nm step | 0.13 |
+
+We drew MDR at 0.20, 0.25, 0.26, 0.27, 0.28 and 0.29 um wide, with the other devices at their signed-off sizes, and ran `signoff run CONFIG --only drc,lvs` (signoff 1.6c) on bitcell_9t and bitcell_9t_2x2 of each.
+CONFIG named the two cells of that set and was written for the run under build/sizes/, and it is not committed.
+Up to 0.26 um both cells passed DRC and LVS.
+From 0.27 um both failed M1.b between the contact Metal1 of MDR and its gate pad, and LVS passed.
+The slot's limit of 0.26 um follows that result.
+
+MAR at 0.5 um long, as in the sizing study's long_pull_ups set, does not fit, because the nMOS chain has no room to grow.
+That case stays in tests/test_bitcell_generator.py as a listed miss, plan:miss:bitcell_long_access on signoff/pending.
+
 ## Tiling and area
 
 Cells abut with mirroring about the right edge (MY) and about the top edge (MX), and bitcell_9t_2x2 is four cells placed this way.

@@ -5,8 +5,8 @@ The layout draws one nMOS diffusion chain, `QB|MN1|VSS|MN2|QI|MNN|Q|MAW|X|MAR|BL
 MDR sits on a diffusion of its own.
 Only MP2 and MN2 share one straight poly gate, so they must have one length.
 The 0.13 um gate of MP1 joins the 0.5 um gate of MN1 through a poly bridge, so those two take lengths of their own, as do the other devices.
-The chosen sizes are SIZES in oshen_tile/studies/bitcell_sizing.py, which the layout generator imports.
-The tables of this note are written by that module when it runs, and the text around them is kept.
+The chosen sizes are SIZES in oshen_tile/cells/bitcell.py, the layout generator's signed-off set, which this study imports.
+The tables of this note are written by oshen_tile/studies/bitcell_sizing.py when it runs, and the text around them is kept.
 
 Every figure here comes from schematic runs of that netlist in ngspice with the sg13_lv corner models and, for the statistics, their mismatch models.
 None of them is a run of the extracted cell.
@@ -159,7 +159,7 @@ With MNN at 0.6 um that sigma is 11.0 mV.
 | fs_cold | 10 | 494.3 | 5.6 | 477.4 | 485.8 |
 | fs_hot | 10 | 558.7 | 5.3 | 542.9 | 551.3 |
 
-Each run took 1.01 CPU-seconds on average and 1.26 at most, for four butterfly modes and two write bisections together.
+Each run took 2.20 CPU-seconds on average and 2.90 at most, for four butterfly modes and two write bisections together.
 The tables were made with `python -m oshen_tile.studies.bitcell_sizing --samples 16`.
 
 ## Alternatives
