@@ -17,7 +17,7 @@ class LeakageError(ValueError):
     pass
 
 
-def deck(subckt, corner, state):
+def deck(cell, corner, state):
     process, temp = CORNERS[corner]
     q, qb = STATES[state]
     total = " + ".join(f"i({source})" for source in SUPPLIES)
@@ -27,7 +27,7 @@ def deck(subckt, corner, state):
         f".temp {temp}",
         f".param vdd={VDD}",
         "",
-        subckt,
+        cell,
         "",
         "* HOLD BIASES",
         "xcell bl 0 0 wwlb vvss q qb vdd 0 bitcell_9t",
