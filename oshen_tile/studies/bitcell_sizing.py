@@ -9,7 +9,7 @@ import numpy as np
 
 from oshen_tile.cells.bitcell import DEVICES, SHARED_GATES, SIZES, subckt
 from oshen_tile.studies import thresholds
-from oshen_tile.studies.common import ALTERNATIVES, CORNERS, VDD, StudyError, models, simulate
+from oshen_tile.studies.common import ALTERNATIVES, CORNERS, VDD, StudyError, models, read_results, simulate
 
 
 def check_columns(sizes):
@@ -241,21 +241,7 @@ def read_curve(path):
 
 
 def parse_results(log):
-    results = {}
-    for line in log.splitlines():
-        match = re.match(r"RESULT (\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                results[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise StudyError(f"garbled result line: {line.strip()!r}") from None
-    missing = [
-        f"{name}_{part}" for name in ("wm1", "wm0") for part in ("qpulse", "level")
-        if f"{name}_{part}" not in results
-    ]
-    if missing:
-        raise StudyError(f"ngspice log has no {', '.join(missing)}")
-    return results
+    return read_results(log, [f"{name}_{part}" for name in ("wm1", "wm0") for part in ("qpulse", "level")])
 
 
 def evaluate(folder, log):

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -103,3 +104,21 @@ def simulate(folder, name, text):
     if returncode != 0:
         raise StudyError(f"ngspice exited with {returncode} in {folder}")
     return (folder / "ngspice.log").read_text(), usage.ru_utime + usage.ru_stime
+
+
+def read_results(log, names):
+    """The RESULT lines of a log as numbers; every name asked for must be there."""
+    results = {}
+    for line in log.splitlines():
+        line = line.strip()
+        if not line.startswith("RESULT"):
+            continue
+        match = re.fullmatch(r"RESULT (\w+) = (\S+)", line)
+        try:
+            results[match.group(1)] = float(match.group(2))
+        except (AttributeError, ValueError):
+            raise StudyError(f"unreadable result line: {line!r}") from None
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise StudyError(f"the run printed no {', '.join(missing)}")
+    return results

@@ -1,10 +1,9 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from oshen_tile.cells.bitcell import SIZES, subckt
-from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, simulate
+from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, read_results, simulate
 from oshen_tile.studies.extracted_write import ExtractedError, extracted_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -52,17 +51,10 @@ def deck(cell, corner, state):
 
 
 def parse(log, state):
-    results = {}
-    for line in log.splitlines():
-        match = re.match(r"RESULT (\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                results[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise LeakageError(f"unreadable result line: {line.strip()}") from None
-    for key in ("q", "pa"):
-        if key not in results:
-            raise LeakageError(f"the run printed no {key}")
+    try:
+        results = read_results(log, ("q", "pa"))
+    except StudyError as error:
+        raise LeakageError(str(error)) from None
     if not results["pa"] >= 0:
         raise LeakageError(f"a hold current of {results['pa']} A is no leakage figure")
     # A latch that settled on the other side would report the other state's leakage
