@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from oshen_tile.studies import bitcell_sizing, common
-from oshen_tile.studies.bitcell_sizing import VDD, StudyError, snm
+from oshen_tile.studies.bitcell_sizing import VDD, StudyError
 
 FORCED = np.linspace(0.0, VDD, 401)
 
@@ -14,73 +14,25 @@ def inverter(low, high):
     return np.interp(FORCED, [0.0, low, high, VDD], [VDD, VDD, 0.0, 0.0])
 
 
-def butterfly(first, second):
-    return FORCED, inverter(*first), FORCED, inverter(*second)
-
-
 def write_sweep(path, forced, read):
     np.savetxt(path, np.column_stack([forced, read]))
 
 
-# SNM ARITHMETIC
-
-def test_symmetric_lobes():
-    # Each lobe holds a square from the rail to the start of the transition, 0.3 V.
-    assert snm(*butterfly((0.3, 0.5), (0.3, 0.5))) == pytest.approx(0.300, abs=1e-3)
-
-
-@pytest.mark.parametrize("first, second", [((0.2, 0.4), (0.3, 0.5)), ((0.3, 0.5), (0.2, 0.4))])
-def test_unequal_lobes_give_the_lesser(first, second):
-    # With a gain of 4, the lobes are 0.2 + 0.1 / 5 and 0.3 + 0.1 / 5 V.
-    assert snm(*butterfly(first, second)) == pytest.approx(0.220, abs=1e-3)
-
-
-def test_curves_that_do_not_cross_raise():
-    # Two parallel lines 0.1 V apart leave no lobe at all.
-    with pytest.raises(StudyError, match="do not cross"):
-        snm(FORCED, VDD - FORCED, FORCED, VDD - 0.1 - FORCED)
-
-
-def test_curves_of_unequal_length_raise():
-    forced_q, read_qb, forced_qb, read_q = butterfly((0.3, 0.5), (0.3, 0.5))
-    with pytest.raises(StudyError, match="unequal"):
-        snm(forced_q, read_qb[:-1], forced_qb, read_q)
-
-
-# SWEEP FILES
-
-def test_missing_sweep_file_raises(tmp_path):
-    with pytest.raises(StudyError, match="missing"):
-        bitcell_sizing.read_curve(tmp_path / "hold_q.txt")
-
-
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        ("", "empty"),
-        ("0.0 0.8\n0.002 0.79x\n", "garbled"),
-        ("0.0\n0.002\n0.004\n", "two columns"),
-        ("0.0 0.8\n", "two columns"),
-        ("0.0 0.8\n0.002 nan\n0.004 0.79\n", "not finite"),
-    ],
-)
-def test_garbled_sweep_file_raises(tmp_path, text, message):
-    path = tmp_path / "hold_q.txt"
-    path.write_text(text)
-    with pytest.raises(StudyError, match=message):
-        bitcell_sizing.read_curve(path)
-
-
-def test_truncated_sweep_file_raises(tmp_path):
-    path = tmp_path / "hold_q.txt"
-    write_sweep(path, FORCED[:200], inverter(0.3, 0.5)[:200])
-    with pytest.raises(StudyError, match="not 0 to"):
-        bitcell_sizing.read_curve(path)
-
+# EVALUATION
 
 def test_evaluate_without_sweep_files_raises(tmp_path):
     log = "\n".join(f"RESULT {name} = 0.5" for name in ("wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"))
     with pytest.raises(StudyError, match="missing"):
+        bitcell_sizing.evaluate(tmp_path, log)
+
+
+def test_evaluate_with_a_garbled_sweep_names_the_mode(tmp_path):
+    for mode in bitcell_sizing.MODES:
+        write_sweep(tmp_path / f"{mode}_q.txt", FORCED, inverter(0.3, 0.5))
+        write_sweep(tmp_path / f"{mode}_qb.txt", FORCED, inverter(0.3, 0.5))
+    (tmp_path / "row_q.txt").write_text("0.0 0.8\n0.002 0.79x\n0.004 0.7\n")
+    log = "\n".join(f"RESULT {name} = 0.5" for name in ("wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"))
+    with pytest.raises(StudyError, match="row butterfly"):
         bitcell_sizing.evaluate(tmp_path, log)
 
 

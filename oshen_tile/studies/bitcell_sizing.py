@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from oshen_tile.benches import BenchError
+from oshen_tile.benches.butterfly import read_sweep, snm
+from oshen_tile.benches.write_sweep import TOP as WWL_MAX, margin
 from oshen_tile.cells.bitcell import DEVICES, SHARED_GATES, SIZES, subckt
 from oshen_tile.studies import thresholds
 from oshen_tile.studies.common import ALTERNATIVES, CORNERS, VDD, StudyError, models, read_results, simulate
@@ -19,7 +22,6 @@ def check_columns(sizes):
             raise StudyError(f"{column} column mixes lengths {sorted(lengths)} over {', '.join(names)}")
 
 
-WWL_MAX = 1.5
 PULSE_NS = {corner: 10.0 for corner in CORNERS}
 EDGE_NS = 0.1
 SETTLE_NS = 3.0
@@ -186,28 +188,8 @@ def deck(sizes, corner, sample, pulse_ns, netlist=None):
 
 
 # MEASUREMENT
-def snm(forced_q, read_qb, forced_qb, read_q):
-    """Side of the largest square in the lesser butterfly lobe, in volts."""
-    if len(forced_q) != len(read_qb) or len(forced_qb) != len(read_q):
-        raise StudyError("butterfly curve has unequal forced and read lengths")
-    offset_a = forced_q - read_qb
-    order_a = np.argsort(offset_a)
-    offset_b = read_q - forced_qb
-    order_b = np.argsort(offset_b)
-    low = max(offset_a.min(), offset_b.min())
-    high = min(offset_a.max(), offset_b.max())
-    if low >= high:
-        raise StudyError("butterfly curves share no diagonal range")
-    grid = np.linspace(low, high, 4001)
-    x_a = np.interp(grid, offset_a[order_a], forced_q[order_a])
-    x_b = np.interp(grid, offset_b[order_b], read_q[order_b])
-    gap = x_a - x_b
-    if gap.max() <= 0 or gap.min() >= 0:
-        raise StudyError("butterfly curves do not cross")
-    return min(gap.max(), (-gap).max())
-
-
 def switching_point(forced_q, read_qb):
+    forced_q, read_qb = np.asarray(forced_q), np.asarray(read_qb)
     gap = read_qb - forced_q
     crossings = np.nonzero(np.diff(np.sign(gap)))[0]
     if len(crossings) == 0:
@@ -215,29 +197,6 @@ def switching_point(forced_q, read_qb):
     index = crossings[0]
     fraction = gap[index] / (gap[index] - gap[index + 1])
     return forced_q[index] + fraction * (forced_q[index + 1] - forced_q[index])
-
-
-def read_curve(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"sweep file {path} is missing")
-    lines = path.read_text().splitlines()
-    if not any(line.strip() for line in lines):
-        raise StudyError(f"sweep file {path} is empty")
-    try:
-        data = np.loadtxt(lines, ndmin=2)
-    except ValueError as error:
-        raise StudyError(f"sweep file {path} is garbled: {error}") from None
-    if data.shape[1] != 2 or len(data) < 3:
-        raise StudyError(f"sweep file {path} has shape {data.shape}, not two columns of a sweep")
-    if not np.all(np.isfinite(data)):
-        raise StudyError(f"sweep file {path} holds a value that is not finite")
-    forced = data[:, 0]
-    if np.any(np.diff(forced) <= 0):
-        raise StudyError(f"sweep file {path} has a forced voltage that does not rise")
-    if abs(forced[0]) > SWEEP_STEP / 2 or abs(forced[-1] - VDD) > SWEEP_STEP / 2:
-        raise StudyError(f"sweep file {path} runs from {forced[0]:g} to {forced[-1]:g} V, not 0 to {VDD:g} V")
-    return forced, data[:, 1]
 
 
 def parse_results(log):
@@ -250,13 +209,13 @@ def evaluate(folder, log):
 
     curves = {}
     for mode in MODES:
-        forced_q, read_qb = read_curve(folder / f"{mode}_q.txt")
-        forced_qb, read_q = read_curve(folder / f"{mode}_qb.txt")
-        curves[mode] = (forced_q, read_qb)
         try:
+            forced_q, read_qb = read_sweep(folder / f"{mode}_q.txt", VDD)
+            forced_qb, read_q = read_sweep(folder / f"{mode}_qb.txt", VDD)
             results[f"snm_{mode}"] = 1e3 * snm(forced_q, read_qb, forced_qb, read_q)
-        except StudyError as error:
+        except BenchError as error:
             raise StudyError(f"{mode} butterfly in {folder}: {error}") from None
+        curves[mode] = (forced_q, read_qb)
     results["snm_column"] = min(results["snm_column_bl0"], results["snm_column_bl1"])
     results["hsnm"] = min(results["snm_hold"], results["snm_row"], results["snm_column"])
 
@@ -265,11 +224,11 @@ def evaluate(folder, log):
     results["trip"] = trip
     for name, data in (("wm1", 1), ("wm0", 0)):
         level = results[f"{name}_level"]
-        if np.isnan(level):
-            shortfall = trip - results[f"{name}_qpulse"] if data else results[f"{name}_qpulse"] - trip
-            results[name] = 1e3 * (VDD - WWL_MAX - max(shortfall, 0.0))
-        else:
-            results[name] = 1e3 * (VDD - level)
+        level = None if np.isnan(level) else level
+        try:
+            results[name] = 1e3 * margin(VDD, level, results[f"{name}_qpulse"], trip, data)
+        except BenchError as error:
+            raise StudyError(f"{name} in {folder}: {error}") from None
     return results
 
 
