@@ -1,0 +1,83 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+from oshen_tile.benches import BenchError, environment
+
+TOP = 1.5
+LINE = re.compile(r"write (?:(pulse|trip)|(wm[01]) (qpulse|level)) (\S*)")
+
+
+# RUN LOG
+def read_log(path):
+    """The raw write lines of one run: pulse, trip, and each margin's level and Q at the pulse's end."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"run log {path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line.startswith("write "):
+            continue
+        match = LINE.fullmatch(line)
+        if not match:
+            raise BenchError(f"{path}: unreadable line {line!r}")
+        single, margin, part, text = match.groups()
+        key = single or f"{margin}_{part}"
+        if key in found:
+            raise BenchError(f"{path}: {key} is printed twice")
+        if text == "none" and part == "level":
+            found[key] = None
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{path}: {key} is {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {key} is not finite")
+        found[key] = value
+    needed = ["pulse", "trip", "wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"]
+    missing = [key for key in needed if key not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+# MARGINS
+def margin(supply, level, qpulse, trip, data):
+    """Write margin in volts: the supply less the least flipping WWL level.
+
+    A cell that is still not written at the top level gives the supply less that level, less the
+    shortfall of Q from inverter 1's switching point at the pulse's end, so the figure moves with mismatch.
+    """
+    if level is not None:
+        if not 0 < level <= TOP:
+            raise BenchError(f"flip level {level:g} V lies outside 0 to {TOP:g} V")
+        return supply - level
+    shortfall = trip - qpulse if data else qpulse - trip
+    return supply - TOP - max(shortfall, 0.0)
+
+
+def figures(log, supply):
+    raw = read_log(log)
+    return {
+        "wm1_mv": 1e3 * margin(supply, raw["wm1_level"], raw["wm1_qpulse"], raw["trip"], 1),
+        "wm0_mv": 1e3 * margin(supply, raw["wm0_level"], raw["wm0_qpulse"], raw["trip"], 0),
+        "pulse_ns": 1e9 * raw["pulse"],
+        "trip_mv": 1e3 * raw["trip"],
+    }
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        supply = float(environment("SIGNOFF_VDD"))
+        for name, value in figures(folder / "run.log", supply).items():
+            print(f"{name} = {value:.3f}")
+    except (BenchError, ValueError) as error:
+        sys.exit(f"write_sweep: {error}")
+
+
+if __name__ == "__main__":
+    main()
