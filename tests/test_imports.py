@@ -1,4 +1,5 @@
 import ast
+import sys
 from pathlib import Path
 
 import pytest
@@ -67,6 +68,35 @@ def test_templates_import_no_cell():
     graph = imports(PACKAGE)
     assert not [name for name, targets in graph.items()
                 if name.startswith("oshen_tile.templates") and any(t.startswith("oshen_tile.cells") for t in targets)]
+
+
+def foreign(root, package):
+    """Imports of the modules under package that are neither the standard library nor that package."""
+    found = {}
+    for path in sorted((root / package.replace(".", "/")).rglob("*.py")):
+        names = set()
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.Import):
+                names |= {alias.name for alias in node.names}
+            elif isinstance(node, ast.ImportFrom):
+                names.add(node.module or "")
+        bad = {name for name in names
+               if name.split(".")[0] not in sys.stdlib_module_names and not name.startswith(package)}
+        if bad:
+            found[path.name] = sorted(bad)
+    return found
+
+
+def test_bench_scripts_need_only_the_standard_library():
+    # signoff runs the post scripts with the machine's python3, outside the project's venv
+    assert foreign(PACKAGE.parent, "oshen_tile.benches") == {}
+    assert (PACKAGE / "__init__.py").read_text().strip() == ""
+
+
+def test_foreign_import_in_a_bench_script_is_found(tmp_path):
+    write(tmp_path / "pkg", {"__init__.py": "", "benches/__init__.py": "import os\n",
+                             "benches/snm.py": "import numpy as np\nfrom pkg.benches import x\n"})
+    assert foreign(tmp_path, "pkg.benches") == {"snm.py": ["numpy"]}
 
 
 # THE SEARCH ITSELF

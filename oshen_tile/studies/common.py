@@ -4,6 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from oshen_tile.benches import BenchError, butterfly, write_sweep
 from oshen_tile.cells.bitcell import SIZES
 from oshen_tile.tech import kit
 
@@ -13,6 +14,7 @@ class StudyError(RuntimeError):
 
 
 VDD = 0.8
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
 # CORNERS
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -122,3 +124,35 @@ def read_results(log, names):
     if missing:
         raise StudyError(f"the run printed no {', '.join(missing)}")
     return results
+
+
+# BENCHES OUTSIDE SIGNOFF
+def bench_deck(bench, corner, sample, netlist):
+    """A bench of benches/ with the models, seed, temperature and supply ahead of the cells, as signoff runs it."""
+    process, temp = CORNERS[corner]
+    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
+    path = BENCHES / f"{bench}.sp"
+    if not path.is_file():
+        raise StudyError(f"no bench {path}")
+    title, body = path.read_text().split("\n", 1)
+    lines = [title, f".lib {models()} {library}"]
+    if sample:
+        lines.append(f".option seed={sample}")
+    lines += [f".temp {temp}", f".param vdd={VDD}", netlist.rstrip("\n"), body]
+    return "\n".join(lines)
+
+
+def run_bench(bench, corner, sample, netlist, folder):
+    """The figures that the bench's post script prints, and the CPU-seconds of the ngspice run."""
+    folder = Path(folder)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    log, cpu = simulate(folder, "run.sp", bench_deck(bench, corner, sample, netlist))
+    try:
+        if bench == "butterfly":
+            return butterfly.figures(folder, VDD), cpu
+        if bench == "write_sweep":
+            return write_sweep.figures(folder / "ngspice.log", VDD), cpu
+    except BenchError as error:
+        raise StudyError(f"{bench} in {folder}: {error}") from None
+    raise StudyError(f"no post script for bench {bench}")
