@@ -18,6 +18,10 @@ make test
 1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv.
 
+The signoff run simulates the benches of benches/ on the extracted cells at every short-form corner, and plants the faults of tests/faults in a copy of the project.
+A bench's post script (`python3 -m oshen_tile.benches.NAME`) reads what the deck wrote and prints its figures.
+It runs on the machine's python3, outside .venv, so oshen_tile/benches imports only the standard library, and a test holds it to that.
+
 The checks belong to signoff, and we do not test them again. The tests of our own figures that read the report will join as a third step once the first of them exists, which will be the trim-seed test of the sense amplifier. They read the report through oshen_tile/report.py, which raises ReportError when a file is missing or cannot be read and marks a file as stale when it is older than build/gds and build/spice.
 
 CI runs .ci/run, which installs the Debian packages it uses where they are missing, checks that the machine tools are on PATH, calls `make test` and then prints signoff/pending.
@@ -30,7 +34,7 @@ These come with the machine and are not installed by the project.
 
 | Tool | Use |
 |---|---|
-| python3 (3.11) | creates .venv |
+| python3 (3.11) | creates .venv, and runs the benches' post scripts under signoff |
 | klayout | cuts the templates from the kit's PCells (`klayout -zz`) |
 | ngspice | benches and studies |
 | magic | extraction, run by signoff |
@@ -60,10 +64,10 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 
 | Path | Contents |
 |---|---|
-| `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), cells, export (GDS writer), studies, report reader |
-| `benches/` | ngspice decks |
-| `signoff/` | tile.toml, tile_full.toml, the locked limits copies and pending |
-| `tests/` | pytest, with our own inputs under tests/cases and files from signoff under tests/fixtures |
+| `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), cells, export (GDS writer), benches (post scripts), studies, report reader |
+| `benches/` | ngspice decks: butterfly and write_sweep, which signoff runs, and the threshold study's bench |
+| `signoff/` | tile.toml and tile_full.toml, which include the locked limits copies and blocks.toml (cells, benches and faults), and pending |
+| `tests/` | pytest, with our own inputs under tests/cases, files from signoff under tests/fixtures and the fault patches under tests/faults |
 | `doc/` | the cell note, study notes, the review table (design_review.rst) and the CI ledger |
 | `.ci/run` | CI entry |
 | `build/` | all that make and signoff write, not committed |
