@@ -53,6 +53,8 @@ build/extracted/bitcell_9t.spice: build/cells.done
 cell-studies: build/extracted/bitcell_9t.spice
 	$(PY) -m oshen_tile.studies.extracted_write
 	$(PY) -m oshen_tile.studies.hold_leakage
+	$(PY) -m oshen_tile.studies.dc_write
+	$(PY) -m oshen_tile.studies.column_wordline
 
 characterise: layouts thresholds sizing cell-studies
 	signoff run signoff/tile_full.toml

@@ -56,7 +56,7 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 |---|---|---|
 | `make thresholds` | Vt and off current of sg13_lv nmos and pmos against channel length, at every corner | doc/thresholds.md |
 | `make sizing` | bit-cell sizing from write and hold margin at every corner | doc/bitcell_sizing.md |
-| `make cell-studies` | write margin of the extracted cell against the schematic, and hold leakage | doc/bitcell_9t.md |
+| `make cell-studies` | write margin of the extracted cell against the schematic, hold leakage, the DC write flip point against the timed margin, and the half-select study with WL along the column | doc/bitcell_9t.md, doc/dc_write.md, doc/column_wordline.md |
 
 `make cell-studies` first runs `signoff extract signoff/tile.toml bitcell_9t`, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
