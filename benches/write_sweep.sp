@@ -56,7 +56,7 @@ let stop = 1n + width + edge + settle
 let judged = stop - 0.05n
 let released = 1n + width
 alter @vshape[pulse] = [ 0 1 1n $&edge $&edge $&flat 1 ]
-echo "write pulse $&width"
+echo "write pulse = $&width"
 
 * HOLD LEVELS
 alter vwl_lo dc=0
@@ -68,7 +68,7 @@ alter vbl_lo dc=$&supply
 * SWITCHING POINT OF INVERTER 1
 dc vforce 0 $&supply 2m
 meas dc trip when v(qb)=v(q)
-echo "write trip $&trip"
+echo "write trip = $&trip"
 destroy all
 
 * WRITE LEVELS
@@ -86,7 +86,7 @@ tran 20p $&stop 0 200p
 meas tran qend find v(q) at=$&judged
 meas tran qbend find v(qb) at=$&judged
 meas tran qpulse find v(q) at=$&released
-echo "write wm1 qpulse $&qpulse"
+echo "write wm1_qpulse = $&qpulse"
 if qend > qbend
   destroy all
   let count = 0
@@ -108,9 +108,9 @@ if qend > qbend
     let count = count + 1
   end
   setplot const
-  echo "write wm1 level $&hi"
+  echo "write wm1_level = $&hi"
 else
-  echo "write wm1 level none"
+  echo "write wm1_level = none"
   destroy all
 end
 
@@ -124,7 +124,7 @@ tran 20p $&stop 0 200p
 meas tran qend find v(q) at=$&judged
 meas tran qbend find v(qb) at=$&judged
 meas tran qpulse find v(q) at=$&released
-echo "write wm0 qpulse $&qpulse"
+echo "write wm0_qpulse = $&qpulse"
 if qend < qbend
   destroy all
   let count = 0
@@ -146,9 +146,9 @@ if qend < qbend
     let count = count + 1
   end
   setplot const
-  echo "write wm0 level $&hi"
+  echo "write wm0_level = $&hi"
 else
-  echo "write wm0 level none"
+  echo "write wm0_level = none"
   destroy all
 end
 .endc

@@ -161,14 +161,14 @@ def test_garbled_line_raises(old, new):
 @pytest.mark.parametrize(
     "name, part, value, message",
     [
-        ("column_1", "qend", float("nan"), "Q is nan"),
-        ("column_1", "qpulse", float("nan"), "Q at the end of the pulse is nan"),
-        ("row_1", "qbend", 0.8, "the latch has not settled"),
-        ("row_1", "qstart", 0.0, "the latch has not settled"),
+        ("column_1", "qend", float("nan"), "column_1_qend is not finite"),
+        ("column_1", "qpulse", float("nan"), "column_1_qpulse is not finite"),
+        ("row_1", "qbend", 0.8, "row_1: the latch has not settled"),
+        ("row_1", "qstart", 0.0, "row_1: the latch has not settled"),
     ],
 )
 def test_undecided_figures_raise(name, part, value, message):
-    with pytest.raises(WordLineError, match=f"{name}: {message}"):
+    with pytest.raises(WordLineError, match=message):
         parse(log(changed(name, part, value)))
 
 

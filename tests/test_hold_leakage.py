@@ -32,7 +32,7 @@ def test_deck_holds_the_cell_in_hold():
 
 
 def test_undecided_figure_fails():
-    with pytest.raises(LeakageError, match="no leakage figure"):
+    with pytest.raises(LeakageError, match="pa is not finite"):
         parse("RESULT q = 0.0001\nRESULT pa = nan\n", "q0")
     with pytest.raises(LeakageError, match="no leakage figure"):
         parse("RESULT q = 0.0001\nRESULT pa = -1e-12\n", "q0")

@@ -11,14 +11,14 @@ from oshen_tile.benches.write_sweep import TOP, margin, read_log
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.8
 LOG = """Circuit: * timed write margin of bitcell_9t
-write pulse 1E-08
+write pulse = 1E-08
 trip                =  3.017180e-01
-write trip 0.301718
+write trip = 0.301718
 qpulse              =  4.793100e-01
-write wm1 qpulse 0.47931
-write wm1 level 0.704224
-write wm0 qpulse 0.0327298
-write wm0 level 0.364746
+write wm1_qpulse = 0.47931
+write wm1_level = 0.704224
+write wm0_qpulse = 0.0327298
+write wm0_level = 0.364746
 """
 
 
@@ -39,7 +39,7 @@ def test_log_reads_back(tmp_path):
 
 
 def test_unwritten_cell_reads_as_no_level(tmp_path):
-    raw = read_log(log(tmp_path, LOG.replace("wm1 level 0.704224", "wm1 level none")))
+    raw = read_log(log(tmp_path, LOG.replace("wm1_level = 0.704224", "wm1_level = none")))
     assert raw["wm1_level"] is None
 
 
@@ -51,15 +51,15 @@ def test_missing_log_raises(tmp_path):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("write wm0 level 0.364746\n", "", "no wm0_level"),
-        ("write trip 0.301718\n", "", "no trip"),
-        ("write wm1 level 0.704224", "write wm1 level 0.70x", "not a number"),
-        ("write wm1 qpulse 0.47931", "write wm1 qpulse none", "not a number"),
-        ("write wm1 qpulse 0.47931", "write wm1 qpulse ", "unreadable"),
-        ("write wm1 level 0.704224", "write wm1 level nan", "not finite"),
-        ("write pulse 1E-08", "write pulse 1E-08\nwrite pulse 2E-08", "printed twice"),
-        ("write trip 0.301718", "write trip 0.301718 V", "unreadable"),
-        ("write wm0 level", "write wm2 level", "unreadable"),
+        ("write wm0_level = 0.364746\n", "", "no wm0_level"),
+        ("write trip = 0.301718\n", "", "no trip"),
+        ("write wm1_level = 0.704224", "write wm1_level = 0.70x", "unreadable"),
+        ("write wm1_qpulse = 0.47931", "write wm1_qpulse = none", "unreadable"),
+        ("write wm1_qpulse = 0.47931", "write wm1_qpulse = ", "unreadable"),
+        ("write wm1_level = 0.704224", "write wm1_level = nan", "not finite"),
+        ("write pulse = 1E-08", "write pulse = 1E-08\nwrite pulse = 2E-08", "printed twice"),
+        ("write trip = 0.301718", "write trip = 0.301718 V", "unreadable"),
+        ("write trip = 0.301718", "write trip 0.301718", "unreadable"),
     ],
 )
 def test_garbled_log_raises(tmp_path, old, new, message):

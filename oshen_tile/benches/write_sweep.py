@@ -1,12 +1,10 @@
-import math
-import re
 import sys
 from pathlib import Path
 
-from oshen_tile.benches import BenchError, environment
+from oshen_tile.benches import BenchError, environment, read_values
 
 TOP = 1.5
-LINE = re.compile(r"write (?:(pulse|trip)|(wm[01]) (qpulse|level)) (\S*)")
+NAMES = ("pulse", "trip", "wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level")
 
 
 # RUN LOG
@@ -15,33 +13,10 @@ def read_log(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"run log {path} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if not line.startswith("write "):
-            continue
-        match = LINE.fullmatch(line)
-        if not match:
-            raise BenchError(f"{path}: unreadable line {line!r}")
-        single, margin, part, text = match.groups()
-        key = single or f"{margin}_{part}"
-        if key in found:
-            raise BenchError(f"{path}: {key} is printed twice")
-        if text == "none" and part == "level":
-            found[key] = None
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{path}: {key} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}: {key} is not finite")
-        found[key] = value
-    needed = ["pulse", "trip", "wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"]
-    missing = [key for key in needed if key not in found]
-    if missing:
-        raise BenchError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return read_values(path.read_text(), "write", NAMES, optional=("wm1_level", "wm0_level"))
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 # MARGINS

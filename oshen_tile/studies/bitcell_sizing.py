@@ -124,7 +124,7 @@ def control_write(name, data, pulse_ns):
         "  setplot const",
         f"  echo RESULT {name}_level = $&hi",
         "else",
-        f"  echo RESULT {name}_level = nan",
+        f"  echo RESULT {name}_level = none",
         "  destroy all",
         "end",
     ]
@@ -200,7 +200,8 @@ def switching_point(forced_q, read_qb):
 
 
 def parse_results(log):
-    return read_results(log, [f"{name}_{part}" for name in ("wm1", "wm0") for part in ("qpulse", "level")])
+    names = [f"{name}_{part}" for name in ("wm1", "wm0") for part in ("qpulse", "level")]
+    return read_results(log, names, optional=("wm1_level", "wm0_level"))
 
 
 def evaluate(folder, log):
@@ -223,10 +224,8 @@ def evaluate(folder, log):
     trip = switching_point(*curves["hold"])
     results["trip"] = trip
     for name, data in (("wm1", 1), ("wm0", 0)):
-        level = results[f"{name}_level"]
-        level = None if np.isnan(level) else level
         try:
-            results[name] = 1e3 * margin(VDD, level, results[f"{name}_qpulse"], trip, data)
+            results[name] = 1e3 * margin(VDD, results[f"{name}_level"], results[f"{name}_qpulse"], trip, data)
         except BenchError as error:
             raise StudyError(f"{name} in {folder}: {error}") from None
     return results

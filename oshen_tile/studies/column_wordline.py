@@ -165,8 +165,6 @@ def parse(log, arrangements=ARRANGEMENTS, stored=STORED):
         name = case_name(arrangement, value)
         found = {part: results[f"{name}_{part}"] for part in PARTS}
         try:
-            if not math.isfinite(found["qpulse"]):
-                raise WordLineError(f"Q at the end of the pulse is {found['qpulse']}")
             # A force that failed would read as lost data, so the value before the pulse is checked too
             if judge(found["qstart"], found["qbstart"]) != value:
                 raise WordLineError(f"the cell did not hold {value} before the pulse")

@@ -1,10 +1,9 @@
 import os
-import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from oshen_tile.benches import BenchError, butterfly, write_sweep
+from oshen_tile.benches import BenchError, butterfly, read_values, write_sweep
 from oshen_tile.cells.bitcell import SIZES
 from oshen_tile.tech import kit
 
@@ -108,22 +107,12 @@ def simulate(folder, name, text):
     return (folder / "ngspice.log").read_text(), usage.ru_utime + usage.ru_stime
 
 
-def read_results(log, names):
-    """The RESULT lines of a log as numbers; every name asked for must be there."""
-    results = {}
-    for line in log.splitlines():
-        line = line.strip()
-        if not line.startswith("RESULT"):
-            continue
-        match = re.fullmatch(r"RESULT (\w+) = (\S+)", line)
-        try:
-            results[match.group(1)] = float(match.group(2))
-        except (AttributeError, ValueError):
-            raise StudyError(f"unreadable result line: {line!r}") from None
-    missing = [name for name in names if name not in results]
-    if missing:
-        raise StudyError(f"the run printed no {', '.join(missing)}")
-    return results
+def read_results(log, names, optional=()):
+    """The RESULT lines of a log as numbers; every name must be there once, and one in optional may be none."""
+    try:
+        return read_values(log, "RESULT", names, optional)
+    except BenchError as error:
+        raise StudyError(str(error)) from None
 
 
 # BENCHES OUTSIDE SIGNOFF

@@ -1,6 +1,4 @@
 import argparse
-import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -8,7 +6,7 @@ from pathlib import Path
 
 from oshen_tile.benches.write_sweep import TOP
 from oshen_tile.studies.bitcell_sizing import statistics
-from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, run_bench, simulate
+from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, read_results, run_bench, simulate
 from oshen_tile.studies.extracted_write import ExtractedError, extracted_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,7 +14,6 @@ BUILD = ROOT / "build" / "studies" / "dc_write"
 STEP = 0.001
 SAMPLES = 16
 WORKERS = 4
-LINE = re.compile(r"RESULT (\w+) = (\S+)")
 NAMES = ("start_q", "start_qb", "end_q", "end_qb", "flip")
 
 
@@ -98,30 +95,10 @@ def deck(cell, corner, sample):
 
 def parse(log):
     """The WWL level in volts at which Q first crosses QB, or None for a sweep that never flips."""
-    found = {}
-    for line in log.splitlines():
-        line = line.strip()
-        if not line.startswith("RESULT"):
-            continue
-        match = LINE.fullmatch(line)
-        if not match:
-            raise DcWriteError(f"unreadable result line: {line!r}")
-        name, text = match.groups()
-        if name in found:
-            raise DcWriteError(f"{name} is printed twice")
-        if name == "flip" and text == "none":
-            found[name] = None
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise DcWriteError(f"unreadable result line: {line!r}") from None
-        if not math.isfinite(value):
-            raise DcWriteError(f"{name} is not finite")
-        found[name] = value
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise DcWriteError(f"the run printed no {', '.join(missing)}")
+    try:
+        found = read_results(log, NAMES, optional=("flip",))
+    except StudyError as error:
+        raise DcWriteError(str(error)) from None
     if not found["start_q"] < found["start_qb"]:
         raise DcWriteError(
             f"the sweep did not start from a held 0 (Q {found['start_q']:.3f} V, QB {found['start_qb']:.3f} V at WWL = 0)"
