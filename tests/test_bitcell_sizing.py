@@ -18,30 +18,42 @@ def write_sweep(path, forced, read):
     np.savetxt(path, np.column_stack([forced, read]))
 
 
+def write_modes(folder):
+    for mode in bitcell_sizing.MODES:
+        write_sweep(folder / f"{mode}_q.txt", FORCED, inverter(0.3, 0.5))
+        write_sweep(folder / f"{mode}_qb.txt", FORCED, inverter(0.3, 0.5))
+
+
+WRITTEN = "\n".join(f"RESULT {name} = 0.5" for name in ("wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"))
+
+
 # EVALUATION
 
 def test_evaluate_without_sweep_files_raises(tmp_path):
-    log = "\n".join(f"RESULT {name} = 0.5" for name in ("wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"))
     with pytest.raises(StudyError, match="missing"):
-        bitcell_sizing.evaluate(tmp_path, log)
+        bitcell_sizing.evaluate(tmp_path, WRITTEN)
 
 
 def test_evaluate_with_a_garbled_sweep_names_the_mode(tmp_path):
-    for mode in bitcell_sizing.MODES:
-        write_sweep(tmp_path / f"{mode}_q.txt", FORCED, inverter(0.3, 0.5))
-        write_sweep(tmp_path / f"{mode}_qb.txt", FORCED, inverter(0.3, 0.5))
+    write_modes(tmp_path)
     (tmp_path / "row_q.txt").write_text("0.0 0.8\n0.002 0.79x\n0.004 0.7\n")
-    log = "\n".join(f"RESULT {name} = 0.5" for name in ("wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level"))
     with pytest.raises(StudyError, match="row butterfly"):
-        bitcell_sizing.evaluate(tmp_path, log)
+        bitcell_sizing.evaluate(tmp_path, WRITTEN)
 
 
 def test_evaluate_without_write_result_raises(tmp_path):
-    for mode in bitcell_sizing.MODES:
-        write_sweep(tmp_path / f"{mode}_q.txt", FORCED, inverter(0.3, 0.5))
-        write_sweep(tmp_path / f"{mode}_qb.txt", FORCED, inverter(0.3, 0.5))
+    write_modes(tmp_path)
     with pytest.raises(StudyError, match="wm0_level"):
         bitcell_sizing.evaluate(tmp_path, "RESULT wm1_qpulse = 0.6\nRESULT wm1_level = 0.5\nRESULT wm0_qpulse = 0.1\n")
+
+
+def test_unwritten_cell_counts_its_shortfall(tmp_path):
+    write_modes(tmp_path)
+    log = "RESULT wm1_qpulse = 0.2\nRESULT wm1_level = none\nRESULT wm0_qpulse = 0.1\nRESULT wm0_level = 0.5\n"
+    results = bitcell_sizing.evaluate(tmp_path, log)
+    # the hold curve switches at 0.4 V, so Q at 0.2 V falls 0.2 V short
+    assert results["wm1"] == pytest.approx(1e3 * (VDD - 1.5 - (results["trip"] - 0.2)))
+    assert results["trip"] == pytest.approx(0.4, abs=2e-3)
 
 
 # DECK AND SIZES
