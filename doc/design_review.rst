@@ -1,9 +1,9 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The last two rows are notes that the review of the second revision made beside its findings. Neither has been simulated, and their inputs are kept under tests/cases/review. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The last row, Column word line, is the first review's confirmation that WL must run along the row. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
-The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases and the two notes were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
+The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ The first review listed only the findings it judged serious and graded them no f
      - A DC sweep of WWL flips the cell at 0.3 to 0.4 V at every corner, a margin near 450 mV, while a cell of trial sizing did not write a 1 in a 10 ns pulse at full WWL at ss and -40 C.
      - serious
      - wm1 is the least WWL level, found by bisection, at which a write pulse of the tile's width leaves the cell flipped after the loop closes again. The DC figure is kept as a study.
-     - Not built yet, bit-cell bench issue (the write_sweep bench). The extracted write study of Bit cell layout, section Extracted cell against the schematic (``make cell-studies``), already writes with timed pulses, but it is not that bench and no row reads it.
+     - The write_sweep bench (benches/write_sweep.sp) gives wm1 from a timed pulse of 20 ns at -40 C and 10 ns warm, judged after the loop closes, and ``signoff run signoff/tile.toml`` at 752035f met the wm1 row at every short-form corner, least 58.9 mV at ss_cold (Bit-cell benches). The DC write study (``make cell-studies``, DC write study) ran the DC sweep beside it: the DC margin is 403 to 517 mV with the nominal models and exceeds the timed one at every corner, by 369 mV at ss_cold. tests/test_dc_write.py holds the DC flip level below the timed one at tt.
    * - R4 Fault caught as an error
      - With MNP and MNN held on, no sample flips by 1.5 V and every sample prints the same clipped value. signoff then raises an error for a statistic over equal samples, which is no catch.
      - serious
      - A cell that does not flip at 1.5 V prints VDD - 1.5 V less the shortfall of Q below inverter 1's switching point. The figure stays negative and moves with mismatch. A test runs the patched cell with samples and asserts negative, unequal values.
-     - Not built yet, bit-cell bench issue (the write_feedback_kept fault and its test).
+     - The [[fault]] write_feedback_kept (tests/faults/write_feedback_kept.patch) was caught by spec:wm1 in ``signoff run signoff/tile.toml`` at 752035f, with every wm1 negative and all 16 distinct at each corner (Bit-cell benches, section Planted fault). tests/test_write_feedback_fault.py runs the patched cell at tt with seeds 1 to 3 and holds the values negative and unequal. tests/test_write_sweep.py checks the shortfall figure on both sides of the switching point.
    * - R5 Test order
      - The trim-seed test reads the short run's values, but ``make test`` ran pytest before signoff, and signoff empties its folder on every run. On a fresh clone the input is missing, and on a used tree it is stale.
      - serious
@@ -43,7 +43,7 @@ The first review listed only the findings it judged serious and graded them no f
      - The plan's own per-run figures summed to about 95 CPU-minutes before build and extraction, over 45 minutes on two cores and near the hard 60. Scaled from the measured array transient, a 16-access pattern on the extracted tile takes 13 to 26 CPU-minutes, near signoff's 30-minute time-out.
      - serious
      - The 0.6 V rows moved to the full form, and the short form has seven corners with 16 samples for the bit cell. Each bench has a CPU budget (the pattern 8 CPU-minutes, under 200 ns simulated, with only its probed nodes saved). A ledger of every CI stage, measured with two cores, is kept and renewed.
-     - In part. CI ledger, section Stages, times ``taskset -c 0,1 bash .ci/run`` on a clean clone for the stages built so far. The bench budgets and their stages are not built yet, and each issue that adds a bench adds its own.
+     - In part. CI ledger, section Stages, times ``taskset -c 0,1 bash .ci/run`` on a clean clone for the stages built so far, now with the butterfly and write_sweep benches and the write_feedback_kept fault. A butterfly run took at most 0.80 CPU-seconds and a write_sweep run at most 1.37, against budgets of 2 and 4 (Bit-cell benches, section Run time). The sense_trim, pattern and leakage budgets are not built yet, and each issue that adds a bench adds its own.
    * - R7 Gallery cannot be open
      - signoff/primitives.toml has no locked pending rows, so any failing gallery item fails CI, and an analog configuration with no row is an error.
      - serious
@@ -63,7 +63,7 @@ The first review listed only the findings it judged serious and graded them no f
      - The column half-select lobe reads high unless BL is set to its worst value. A 256-latch leakage run with no initial state can settle anywhere, while leakage depends on the data.
      - serious
      - The butterfly runs the column half-select with BL at 0 and at VDD. The leakage bench preloads all 0 and all 1 and prints both, so the worse is judged.
-     - Not built yet, bit-cell bench issue for the butterfly and tile issue for the leakage bench. The hold-leakage study of Bit cell layout, section Hold leakage (``make cell-studies``), takes one cell in each stored state, but it is not the tile's leakage bench.
+     - Butterfly part: benches/butterfly.sp runs the column half-select with BL at 0 and at VDD, and snm_col_mv is the lesser of the two. tests/test_butterfly.py::test_column_figure_is_the_lesser_bitline_case checks the pick in both orders, and the run at 752035f gave the lesser case with BL at 0 in 37 of 112 samples, at most 4.0 mV apart (Bit-cell benches, section Results). Leakage part: not built yet, tile issue. The hold-leakage study of Bit cell layout, section Hold leakage (``make cell-studies``), takes one cell in each stored state, but it is not the tile's leakage bench.
    * - S1 Calibration in use is a plain search
      - With both inputs at VREF the tile reads only the offset's sign, so it cannot pick the nearer bracketing code. In the reviewer's quantisation model (untrimmed sigma 20 mV, 40 samples, an 8 mV step) the offset row passes in 99% of seed sets with the nearer code and in 8% with the plain search.
      - high
@@ -109,3 +109,8 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - Our own KLayout measurement follows the specification's wording, and keeps a long N+ strip that the deck passes and ours refuses as a test of the difference.
      - Not built yet, characterisation issue (pending row plan:check:latchup_tie_distance).
+   * - Column word line
+     - The requirement draws WL along the column. A write of 0 then turns on MAR and MAW in every cell of the written column, and each half-selected cell of that column that holds 1 loses it.
+     - not graded
+     - WL is drawn along the row with WWLb and VVSS, as the oshen-tile architecture gives in its section Bit cell.
+     - The column word-line study (``make cell-studies``, Column word line) lost the held 1 with WL along the column at every short-form corner, nominal and 16 of 16 samples, and kept both values with WL along the row. tests/test_column_wordline.py runs the case of tests/cases/column_wordline at tt on the schematic and expects the loss.

@@ -89,7 +89,7 @@ That box is 15.718 um2, within the specification's 16 um2 but over the 12 um2 we
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tile.toml`, which ended SIGNOFF OPEN.
+Every figure below comes from `signoff run signoff/tile.toml` at commit 752035f, which ended SIGNOFF OPEN.
 Extraction is Magic with the kit's tech file, run by signoff.
 
 | Item | bitcell_9t | bitcell_9t_2x2 | Limit |
@@ -99,6 +99,8 @@ Extraction is Magic with the kit's tech file, run by signoff.
 | Extraction (pex) | pass | pass | |
 | Wiring capacitance (wiring_fF) | 7.47 fF | 29.58 fF | |
 | Bounding box (area_um2) | 15.718 um2 | | 16 um2, planned 12 um2 |
+| hsnm, least corner, mean - 3 sigma | 138.2 mV at fs_hot | | at least 26 mV |
+| wm1, least corner, mean - 3 sigma | 58.9 mV at ss_cold | | at least 0.001 mV |
 
 ## Extracted cell against the schematic
 
@@ -121,8 +123,8 @@ At ss and -40 C a 10 ns pulse does not write two of the sixteen extracted cells.
 The wiring adds 1.93 fF to QB (the sum of its coupling capacitances in the extracted netlist), which MN1 must discharge while Q is still rising through MAR and MAW.
 Removing any one of QB's larger couplings from the netlist (to Q, to VVSS, or to the supplies) lets all sixteen samples write, so the miss comes from QB's total load and not from one wire.
 A pulse of 15 ns leaves 37.9 mV and one of 20 ns leaves 58.8 mV at mean - 3 sigma.
-The tile's write pulse at ss and -40 C must therefore be at least 15 ns, and we propose 20 ns.
-The write_sweep bench of the next issue fixes the pulse per corner, and this study is only a schematic-style check of the extracted cell, not that bench.
+The tile's write pulse at ss and -40 C must therefore be at least 15 ns, and the write_sweep bench takes 20 ns at every -40 C corner (Bit-cell benches, section Write pulse).
+This study runs the sizing study's deck, not that bench.
 
 ## Hold leakage
 
@@ -149,6 +151,5 @@ At 222 pA the cell uses 97% of its 230 pA share, so the long nMOS that make writ
 We ran `make` and `signoff run signoff/tile.toml` on both cells, and the checks above passed.
 The device sizes come from schematic runs, described in Bit cell sizing.
 We also ran `make cell-studies`, which gave the extracted write check above at three short-form corners with 16 mismatch samples each, and the hold leakage at the seven short-form corners with the nominal models.
-The butterfly and write_sweep benches have not yet run on the extracted cell, so the specification rows hsnm and wm1 are still pending.
-They come with the next issue, which also fixes the write pulse per corner, and at ss and -40 C that pulse must be at least 15 ns.
+The specification rows hsnm and wm1 are measured by the butterfly and write_sweep benches on the extracted cell, and both are met at every short-form corner (Bit-cell benches, section Results).
 The planned area of 12 um2 is not met, by the lone cell or by a cell in an array.

@@ -54,7 +54,7 @@ Writing 0 pulls Q down through the same pair and keeps a wide margin at every co
 
 We ran the chosen sizes at the seven corners with 16 mismatch samples each, seeds 1 to 16.
 The write pulse is 10 ns at every corner.
-It is a placeholder for the tile's own write pulse width, which the next issue fixes per corner.
+The tile's write pulse is 20 ns at -40 C and 10 ns at 27 C and 125 C (Bit-cell benches, section Write pulse), so at the cold corners these tables are pessimistic.
 On the extracted cell 10 ns is too short at ss and -40 C, where two of the sixteen samples do not write, while 15 ns and 20 ns write them all (Bit cell layout, section Extracted cell against the schematic).
 hsnm is the least of a sample's four butterfly SNMs, in hold, in row half-select, and in column half-select with BL at 0 and at VDD.
 wm1 and wm0 are VDD less the least WWL level that writes a 1 or a 0 into the cell within the pulse.
