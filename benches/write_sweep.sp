@@ -41,6 +41,7 @@ let edge = 0.1n
 let settle = 3n
 
 * PULSE WIDTH BY TEMPERATURE
+* signoff gives the deck its temperature but not its corner, so every -40 C corner takes the 20 ns that ss needs.
 op
 let celsius = v(celsius)
 set celsius = $&celsius
