@@ -4,30 +4,31 @@ CI runs `.ci/run` on a clean clone of main with an empty HOME. We time it on two
 
 ## Stages
 
-The run below is `.ci/run` on a clean clone of commit 1f9e5c4, on 2026-12-24, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN and exit status 0.
+The run below is `.ci/run` on a clean clone of commit bdf87bd, on 2026-12-24, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN and exit status 0.
 
 | Stage | What runs | Time (s) |
 |---|---|---|
-| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 32.4 |
-| make | variant list, template cut under `klayout -zz`, bitcell_9t and bitcell_9t_2x2 | 6.6 |
-| pytest | `pytest -q`, 140 tests and one listed miss, with one template cut under `klayout -zz` | 6.5 |
-| signoff | `signoff run signoff/tile.toml`, whole | 9.6 |
-| signoff, drc | kit KLayout decks on both cells | 8.8 |
-| signoff, lvs | Magic extraction and netgen on both cells | 1.0 |
-| signoff, pex | Magic extraction of both cells | 1.0 |
-| signoff, lock, spec, lef, rebuilt, goals, faults | file checks, the cell area row, nothing to run for the rest | 0.0 |
-| pending | printing signoff/pending | 0.3 |
-| total | | 55.4 |
+| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 27.6 |
+| make | variant list, template cut under `klayout -zz`, bitcell_9t and bitcell_9t_2x2 | 5.1 |
+| pytest | `pytest -q`, 241 tests and one listed miss, with one template cut and the short ngspice runs of the bench, fault and study tests | 17.3 |
+| signoff | `signoff run signoff/tile.toml`, whole | 157.6 |
+| signoff, drc | kit KLayout decks on both cells | 12.0 |
+| signoff, lvs | Magic extraction and netgen on both cells | 1.1 |
+| signoff, pex | Magic extraction of both cells | 1.1 |
+| signoff, spec | butterfly and write_sweep, 7 corners with 16 samples each, 224 runs, and the cell area row | 109.9 |
+| signoff, faults | write_feedback_kept: the copy, `make layouts` and 112 write_sweep runs | 47.1 |
+| signoff, lock, lef, rebuilt, goals | file checks, nothing to run for the rest | 0.0 |
+| pending | printing signoff/pending | 0.1 |
+| total | | 208.2 |
 
-The signoff checks run in parallel on the two cores, so their times add up to more than the signoff stage.
-The install stage took 16.5 s in the previous ledger run, at ccee40e, with the same package list.
-
-The signoff run holds no bench yet, so spec only reads the cell area from the layout. The butterfly and write_sweep benches of the next issue add about 220 bit-cell runs at 2 and 4 CPU-seconds, about 6 minutes on two cores by the architecture's budgets, and that issue renews this ledger.
+The drc, lvs and pex checks run in parallel on the two cores, and faults runs after spec.
+The previous ledger run, at 1f9e5c4, took 55.4 s in all, with no bench.
+The two benches cost about 1 CPU-second a run (Bit-cell benches, section Run time), so the 224 runs of spec come to about 220 CPU-seconds, which two cores finish in the 110 s above.
 
 ## Budget
 
 | Item | Time on two cores |
 |---|---|
-| This run | 55.4 s |
+| This run | 208.2 s |
 | Budget | 45 min |
 | Hard limit | 60 min |
