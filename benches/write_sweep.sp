@@ -38,7 +38,7 @@ bcelsius celsius 0 v = temper
 let top = 1.5
 let steps = 12
 let edge = 0.1n
-let settle = 3n
+let settle = 50n
 
 * PULSE WIDTH BY TEMPERATURE
 * signoff gives the deck its temperature but not its corner, so every -40 C corner takes the 20 ns that ss needs.
@@ -78,6 +78,8 @@ alter vwwlb_hi dc=0
 alter vvvss_hi dc=$&supply
 
 * WRITE 1 INTO A HELD 0
+* A last run at WWL = VDD must agree with the sign of the margin, or the post script refuses the run,
+* because a cell that writes only in windows of WWL level would mislead the bisection.
 alter vbl_hi dc=$&supply
 alter vforce dc=0
 let lo = 0
@@ -114,6 +116,17 @@ else
   echo "write wm1_level = none"
   destroy all
 end
+setplot const
+alter vwwl_hi dc=$&supply
+tran 20p $&stop 0 200p
+meas tran qend find v(q) at=$&judged
+meas tran qbend find v(qb) at=$&judged
+if qend > qbend
+  echo "write wm1_at_supply = 1"
+else
+  echo "write wm1_at_supply = 0"
+end
+destroy all
 
 * WRITE 0 INTO A HELD 1
 alter vbl_hi dc=0
@@ -152,5 +165,16 @@ else
   echo "write wm0_level = none"
   destroy all
 end
+setplot const
+alter vwwl_hi dc=$&supply
+tran 20p $&stop 0 200p
+meas tran qend find v(q) at=$&judged
+meas tran qbend find v(qb) at=$&judged
+if qend < qbend
+  echo "write wm0_at_supply = 1"
+else
+  echo "write wm0_at_supply = 0"
+end
+destroy all
 .endc
 .end

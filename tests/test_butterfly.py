@@ -63,6 +63,27 @@ def test_curves_that_do_not_cross_raise():
         snm(FORCED, inverter(0.3, 0.5), FORCED, [0.0] * len(FORCED))
 
 
+def line(gain):
+    """A straight inverter through (0.4, 0.4) V with the given gain, held within the rails."""
+    return [min(max(0.4 - gain * (x - 0.4), 0.0), VDD) for x in FORCED]
+
+
+def test_single_crossing_raises():
+    # Two inverters of gain 0.5 cross once with a loop gain of 0.25, yet both open lobes measure 133 mV.
+    with pytest.raises(BenchError, match="one stable state"):
+        snm(FORCED, line(0.5), FORCED, line(0.5))
+
+
+@pytest.mark.parametrize("loop, fails", [(0.98, True), (1.02, False)])
+def test_loop_gain_just_past_one(loop, fails):
+    curves = (FORCED, line(loop ** 0.5), FORCED, line(loop ** 0.5))
+    if fails:
+        with pytest.raises(BenchError, match="loop gain of at most 0.98"):
+            snm(*curves)
+    else:
+        assert min(lobes(*curves)) > 0
+
+
 def test_curves_of_unequal_length_raise():
     forced_q, read_qb, forced_qb, read_q = pair((0.3, 0.5), (0.3, 0.5))
     with pytest.raises(BenchError, match="unequal"):

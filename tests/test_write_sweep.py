@@ -6,7 +6,7 @@ import pytest
 
 from oshen_tile.benches import BenchError
 from oshen_tile.benches import write_sweep
-from oshen_tile.benches.write_sweep import TOP, margin, read_log
+from oshen_tile.benches.write_sweep import TOP, check_supply_run, margin, read_log
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.8
@@ -17,8 +17,10 @@ write trip = 0.301718
 qpulse              =  4.793100e-01
 write wm1_qpulse = 0.47931
 write wm1_level = 0.704224
+write wm1_at_supply = 1
 write wm0_qpulse = 0.0327298
 write wm0_level = 0.364746
+write wm0_at_supply = 1
 """
 
 
@@ -33,8 +35,8 @@ def log(tmp_path, text=LOG):
 def test_log_reads_back(tmp_path):
     raw = read_log(log(tmp_path))
     assert raw == {
-        "pulse": 1e-8, "trip": 0.301718, "wm1_qpulse": 0.47931, "wm1_level": 0.704224,
-        "wm0_qpulse": 0.0327298, "wm0_level": 0.364746,
+        "pulse": 1e-8, "trip": 0.301718, "wm1_qpulse": 0.47931, "wm1_level": 0.704224, "wm1_at_supply": 1.0,
+        "wm0_qpulse": 0.0327298, "wm0_level": 0.364746, "wm0_at_supply": 1.0,
     }
 
 
@@ -96,6 +98,38 @@ def test_unwritten_zero_counts_q_above_the_switching_point(qpulse, expected):
 def test_unwritten_cell_past_the_switching_point_gives_the_top_level():
     assert margin(VDD, None, 0.35, 0.3, 1) == pytest.approx(VDD - TOP)
     assert margin(VDD, None, 0.25, 0.3, 0) == pytest.approx(VDD - TOP)
+
+
+# RUN AT VDD
+
+@pytest.mark.parametrize(
+    "level, written",
+    [(0.5, 1.0), (VDD, 1.0), (VDD + 1e-6, 0.0), (1.2, 0.0), (None, 0.0)],
+)
+def test_supply_run_that_agrees_passes(level, written):
+    check_supply_run(VDD, level, written)
+
+
+@pytest.mark.parametrize(
+    "level, written, message",
+    [
+        (0.5, 0.0, "does not write"),
+        (VDD, 0.0, "does not write"),
+        (VDD + 1e-6, 1.0, "writes at WWL"),
+        (None, 1.0, "no flip level"),
+        (0.5, 0.5, "not 0 or 1"),
+    ],
+)
+def test_supply_run_that_disagrees_raises(level, written, message):
+    # a cell written at VDD whose bisection ended above it lies in a window of WWL levels
+    with pytest.raises(BenchError, match=message):
+        check_supply_run(VDD, level, written)
+
+
+def test_window_in_the_log_fails_the_run(tmp_path):
+    text = LOG.replace("write wm1_level = 0.704224", "write wm1_level = 1.07")
+    with pytest.raises(BenchError, match="wm1: the cell writes"):
+        write_sweep.figures(log(tmp_path, text), VDD)
 
 
 def test_figures_in_mv_and_ns(tmp_path):

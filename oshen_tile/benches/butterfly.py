@@ -77,8 +77,25 @@ def lobes(forced_q, read_qb, forced_qb, read_q):
     gaps = [interpolate(offsets_a, forced_q, c) - interpolate(offsets_b, q_b, c) for c in points]
     hold_0, hold_1 = max(gaps), -min(gaps)
     if hold_0 <= 0 or hold_1 <= 0:
-        raise BenchError("the butterfly curves do not cross, so the cell has one stable state")
+        raise BenchError("the butterfly curves do not cross")
+
+    # Two stable states need a crossing that is unstable, where the loop gain exceeds 1.
+    gains = []
+    for index in range(len(points) - 1):
+        first, second = gaps[index], gaps[index + 1]
+        if first * second > 0 or first == second:
+            continue
+        crossing = points[index] + (points[index + 1] - points[index]) * first / (first - second)
+        q = interpolate(offsets_a, forced_q, crossing)
+        gains.append(slope(forced_q, read_qb, q) * slope(forced_qb, read_q, q - crossing))
+    if max(gains) <= 1:
+        raise BenchError(f"the butterfly curves cross with a loop gain of at most {max(gains):.3g}, so the cell has one stable state")
     return hold_0, hold_1
+
+
+def slope(xs, ys, x):
+    index = min(max(bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    return (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
 
 
 def snm(forced_q, read_qb, forced_qb, read_q):

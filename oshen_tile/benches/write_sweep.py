@@ -4,7 +4,7 @@ from pathlib import Path
 from oshen_tile.benches import BenchError, environment, read_values
 
 TOP = 1.5
-NAMES = ("pulse", "trip", "wm1_qpulse", "wm1_level", "wm0_qpulse", "wm0_level")
+NAMES = ("pulse", "trip", "wm1_qpulse", "wm1_level", "wm1_at_supply", "wm0_qpulse", "wm0_level", "wm0_at_supply")
 
 
 # RUN LOG
@@ -34,8 +34,24 @@ def margin(supply, level, qpulse, trip, data):
     return supply - TOP - max(shortfall, 0.0)
 
 
+def check_supply_run(supply, level, written):
+    """The run at WWL = VDD must write exactly when the bisection's level lies at or below VDD."""
+    if written not in (0.0, 1.0):
+        raise BenchError(f"the run at WWL = VDD printed {written:g}, not 0 or 1")
+    expected = level is not None and level <= supply
+    if bool(written) != expected:
+        found = "no flip level" if level is None else f"a flip level of {level:g} V"
+        state = "writes" if written else "does not write"
+        raise BenchError(f"the cell {state} at WWL = {supply:g} V but the bisection found {found}")
+
+
 def figures(log, supply):
     raw = read_log(log)
+    for name in ("wm1", "wm0"):
+        try:
+            check_supply_run(supply, raw[f"{name}_level"], raw[f"{name}_at_supply"])
+        except BenchError as error:
+            raise BenchError(f"{log}: {name}: {error}") from None
     return {
         "wm1_mv": 1e3 * margin(supply, raw["wm1_level"], raw["wm1_qpulse"], raw["trip"], 1),
         "wm0_mv": 1e3 * margin(supply, raw["wm0_level"], raw["wm0_qpulse"], raw["trip"], 0),

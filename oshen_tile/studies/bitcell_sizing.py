@@ -24,7 +24,7 @@ def check_columns(sizes):
 
 PULSE_NS = {corner: 10.0 for corner in CORNERS}
 EDGE_NS = 0.1
-SETTLE_NS = 3.0
+SETTLE_NS = 50.0
 BISECTIONS = 12
 SWEEP_STEP = 0.002
 WORKERS = 4
