@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The last row, Column word line, is the first review's confirmation that WL must run along the row. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -28,12 +28,12 @@ The first review listed only the findings it judged serious and graded them no f
      - A DC sweep of WWL flips the cell at 0.3 to 0.4 V at every corner, a margin near 450 mV, while a cell of trial sizing did not write a 1 in a 10 ns pulse at full WWL at ss and -40 C.
      - serious
      - wm1 is the least WWL level, found by bisection, at which a write pulse of the tile's width leaves the cell flipped after the loop closes again. The DC figure is kept as a study.
-     - The write_sweep bench (benches/write_sweep.sp) gives wm1 from a timed pulse of 20 ns at -40 C and 10 ns warm, judged after the loop closes, and ``signoff run signoff/tile.toml`` at 752035f met the wm1 row at every short-form corner, least 58.9 mV at ss_cold (Bit-cell benches). The DC write study (``make cell-studies``, DC write study) ran the DC sweep beside it: the DC margin is 403 to 517 mV with the nominal models and exceeds the timed one at every corner, by 369 mV at ss_cold. tests/test_dc_write.py holds the DC flip level below the timed one at tt.
+     - The write_sweep bench (benches/write_sweep.sp) gives wm1 from a timed pulse of 20 ns at -40 C and 10 ns warm, judged after the loop closes, and ``signoff run signoff/tile.toml`` at f4f6576 met the wm1 row at every short-form corner, least 71.8 mV at ss_cold (Bit-cell benches). The DC write study (``make cell-studies``, DC write study) ran the DC sweep beside it: the DC margin is 403 to 517 mV with the nominal models and exceeds the timed one at every corner, by 352 mV at ss_cold. tests/test_dc_write.py holds the DC flip level below the timed one at tt.
    * - R4 Fault caught as an error
      - With MNP and MNN held on, no sample flips by 1.5 V and every sample prints the same clipped value. signoff then raises an error for a statistic over equal samples, which is no catch.
      - serious
      - A cell that does not flip at 1.5 V prints VDD - 1.5 V less the shortfall of Q below inverter 1's switching point. The figure stays negative and moves with mismatch. A test runs the patched cell with samples and asserts negative, unequal values.
-     - The [[fault]] write_feedback_kept (tests/faults/write_feedback_kept.patch) was caught by spec:wm1 in ``signoff run signoff/tile.toml`` at 752035f, with every wm1 negative and all 16 distinct at each corner (Bit-cell benches, section Planted fault). tests/test_write_feedback_fault.py runs the patched cell at tt with seeds 1 to 3 and holds the values negative and unequal. tests/test_write_sweep.py checks the shortfall figure on both sides of the switching point.
+     - The [[fault]] write_feedback_kept (tests/faults/write_feedback_kept.patch) was caught by spec:wm1 in ``signoff run signoff/tile.toml`` at f4f6576, with every wm1 negative and all 16 distinct at each corner (Bit-cell benches, section Planted fault). tests/test_write_feedback_fault.py runs the patched cell at tt with seeds 1 to 3 and holds the values negative and unequal. tests/test_write_sweep.py checks the shortfall figure on both sides of the switching point.
    * - R5 Test order
      - The trim-seed test reads the short run's values, but ``make test`` ran pytest before signoff, and signoff empties its folder on every run. On a fresh clone the input is missing, and on a used tree it is stale.
      - serious
@@ -63,7 +63,7 @@ The first review listed only the findings it judged serious and graded them no f
      - The column half-select lobe reads high unless BL is set to its worst value. A 256-latch leakage run with no initial state can settle anywhere, while leakage depends on the data.
      - serious
      - The butterfly runs the column half-select with BL at 0 and at VDD. The leakage bench preloads all 0 and all 1 and prints both, so the worse is judged.
-     - Butterfly part: benches/butterfly.sp runs the column half-select with BL at 0 and at VDD, and snm_col_mv is the lesser of the two. tests/test_butterfly.py::test_column_figure_is_the_lesser_bitline_case checks the pick in both orders, and the run at 752035f gave the lesser case with BL at 0 in 37 of 112 samples, at most 4.0 mV apart (Bit-cell benches, section Results). Leakage part: not built yet, tile issue. The hold-leakage study of Bit cell layout, section Hold leakage (``make cell-studies``), takes one cell in each stored state, but it is not the tile's leakage bench.
+     - Butterfly part: benches/butterfly.sp runs the column half-select with BL at 0 and at VDD, and snm_col_mv is the lesser of the two. tests/test_butterfly.py::test_column_figure_is_the_lesser_bitline_case checks the pick in both orders, and in the run at f4f6576 BL at 0 gave the lower SNM in 7 of 112 samples and the same in 30, at most 4.0 mV apart (Bit-cell benches, section Results). Leakage part: not built yet, tile issue. The hold-leakage study of Bit cell layout, section Hold leakage (``make cell-studies``), takes one cell in each stored state, but it is not the tile's leakage bench.
    * - S1 Calibration in use is a plain search
      - With both inputs at VREF the tile reads only the offset's sign, so it cannot pick the nearer bracketing code. In the reviewer's quantisation model (untrimmed sigma 20 mV, 40 samples, an 8 mV step) the offset row passes in 99% of seed sets with the nearer code and in 8% with the plain search.
      - high
@@ -114,3 +114,33 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - WL is drawn along the row with WWLb and VVSS, as the oshen-tile architecture gives in its section Bit cell.
      - The column word-line study (``make cell-studies``, Column word line) lost the held 1 with WL along the column at every short-form corner, nominal and 16 of 16 samples, and kept both values with WL along the row. tests/test_column_wordline.py runs the case of tests/cases/column_wordline at tt on the schematic and expects the loss.
+   * - B1 Early write judge
+     - The write_sweep deck judged the cell 3 ns after the pulse. At ss and -40 C cells left near their switching boundary by the bisection were still near the middle then and counted as unwritten, so wm1 read 58.9 mV at mean - 3 sigma against 72.8 mV with a judge at 300 ns. The error only lowered the figure.
+     - medium
+     - The deck judges 50 ns after the pulse, where ss and -40 C gives 71.8 mV and the six other corners agree with 300 ns to 0.1 mV. A write_sweep run then takes at most 2.12 CPU-seconds.
+     - benches/write_sweep.sp, and ``signoff run signoff/tile.toml`` at f4f6576 (Bit-cell benches, sections Write sweep and Results). The comparison of settle times was made with copies of the deck whose settle time was changed, run through ``common.bench_deck``, and its script is not kept.
+   * - B2 Write windows in WWL
+     - The bisection assumes that a higher WWL level writes at least as well. With a 10 ns pulse at ss and -40 C one sample writes from 0.75 to 0.91 V, fails from 0.92 to 1.07 V and writes again above, so the bisection can land above the window and print a negative figure for a cell that writes at VDD.
+     - medium
+     - After each bisection the deck runs once at WWL = VDD, and the post script fails the run unless that run writes exactly when the level found lies at or below VDD. No window was found at the signed-off widths.
+     - tests/test_write_sweep.py (test_supply_run_that_agrees_passes, test_supply_run_that_disagrees_raises and test_window_in_the_log_fails_the_run), and the run at f4f6576, in which every run agreed.
+   * - B3 Pulse reason from the early judge
+     - The stated reason for 20 ns at ss and -40 C, two of sixteen samples unwritten at 10 ns, came from the 3 ns judge and not from the cell.
+     - medium
+     - The reason now rests on the extracted-write table judged at 50 ns: at 10 ns sample 11 writes only in a window, and 15 and 20 ns leave 53.3 and 71.5 mV. 20 ns is kept for the wiring crossing.
+     - Bit-cell benches, section Write pulse, and Bit cell layout, section Extracted cell against the schematic, from ``python -m oshen_tile.studies.extracted_write`` at f4f6576.
+   * - B4 Pulse ignores the supply
+     - The deck picks the pulse from the temperature alone, so the full form's 0.6 V stretch rows run with the 0.8 V widths. At 0.6 V, ss and 27 C gives wm1 -449.7 mV at mean - 3 sigma with 10 ns and writes with 40 ns, while ss and -40 C does not write even with 100 ns.
+     - low
+     - The widths are stated to hold at 0.8 V. A width for 0.6 V, and the statement that ss and -40 C cannot be written there, belong to the full characterisation.
+     - Not built yet, characterisation issue (the rows hsnm_0v6 and wm1_0v6 of the full form are stretch rows and gate nothing). The 0.6 V figures come from the review's own runs, whose scripts are not kept.
+   * - B5 One crossing passes the butterfly
+     - The post script failed only curves that never cross. Two inverters of gain 0.5 cross once, hold one state, and still gave two lobes of 133 mV.
+     - low
+     - The script takes the loop gain at every crossing and fails the run unless one crossing has a loop gain above 1. It passed all 7800 curve pairs of the cell's 0.8 V runs kept on the build machine and refused every mode of the review's runs at 0.15 V and below.
+     - tests/test_butterfly.py (test_single_crossing_raises, and test_loop_gain_just_past_one at 0.98 and 1.02).
+   * - B6 A count in the bench note
+     - The note said that BL at 0 gave the lower column SNM in 37 of 112 samples. It was strictly lower in 7, and equal to the printed 0.001 mV in 30.
+     - low
+     - The note gives both counts.
+     - Bit-cell benches, section Results, from the run at f4f6576.

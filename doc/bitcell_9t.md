@@ -89,7 +89,7 @@ That box is 15.718 um2, within the specification's 16 um2 but over the 12 um2 we
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tile.toml` at commit 752035f, which ended SIGNOFF OPEN.
+Every figure below comes from `signoff run signoff/tile.toml` at commit f4f6576, which ended SIGNOFF OPEN.
 Extraction is Magic with the kit's tech file, run by signoff.
 
 | Item | bitcell_9t | bitcell_9t_2x2 | Limit |
@@ -100,30 +100,32 @@ Extraction is Magic with the kit's tech file, run by signoff.
 | Wiring capacitance (wiring_fF) | 7.47 fF | 29.58 fF | |
 | Bounding box (area_um2) | 15.718 um2 | | 16 um2, planned 12 um2 |
 | hsnm, least corner, mean - 3 sigma | 138.2 mV at fs_hot | | at least 26 mV |
-| wm1, least corner, mean - 3 sigma | 58.9 mV at ss_cold | | at least 0.001 mV |
+| wm1, least corner, mean - 3 sigma | 71.8 mV at ss_cold | | at least 0.001 mV |
 
 ## Extracted cell against the schematic
 
 We ran the sizing testbench of Bit cell sizing once on the schematic and once on Magic's extracted netlist, 16 mismatch samples a corner, for three write pulse widths.
-The extracted netlist comes from `signoff extract signoff/tile.toml bitcell_9t`, and the table from `python -m oshen_tile.studies.extracted_write`.
+The extracted netlist comes from `signoff extract signoff/tile.toml bitcell_9t`.
+The rows below are those of these corners and widths in `python -m oshen_tile.studies.extracted_write --corners tt ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot --pulses 5 10 15 20` at commit f4f6576, whose deck judges the cell 50 ns after the pulse.
 
 | Corner | Pulse (ns) | Schematic least wm1 (mV) | Schematic mean - 3 sigma (mV) | Extracted least wm1 (mV) | Extracted mean - 3 sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 10 | 251.8 | 238.2 | 232.0 | 221.8 |
-| tt | 15 | 267.2 | 253.5 | 248.9 | 238.6 |
-| tt | 20 | 277.4 | 263.9 | 260.2 | 250.0 |
-| ss_cold | 10 | 69.8 | 57.0 | -277.8 | -305.2 |
-| ss_cold | 15 | 95.8 | 83.0 | 53.7 | 37.9 |
-| ss_cold | 20 | 111.5 | 98.9 | 71.6 | 58.8 |
-| sf_cold | 10 | 84.4 | 70.0 | 73.4 | 61.9 |
-| sf_cold | 15 | 98.7 | 84.3 | 89.2 | 78.6 |
-| sf_cold | 20 | 108.2 | 93.8 | 99.1 | 88.8 |
+| tt | 10 | 251.8 | 238.2 | 232.0 | 221.7 |
+| tt | 15 | 267.2 | 253.6 | 248.9 | 238.6 |
+| tt | 20 | 277.4 | 263.9 | 260.2 | 249.9 |
+| ss_cold | 10 | 84.4 | 77.9 | -282.1 | -220.6 |
+| ss_cold | 15 | 107.9 | 101.1 | 65.4 | 53.3 |
+| ss_cold | 20 | 122.5 | 115.4 | 82.2 | 71.5 |
+| sf_cold | 10 | 84.8 | 70.6 | 73.4 | 61.9 |
+| sf_cold | 15 | 99.1 | 84.8 | 89.2 | 78.5 |
+| sf_cold | 20 | 108.2 | 94.0 | 99.1 | 88.5 |
 
-At ss and -40 C a 10 ns pulse does not write two of the sixteen extracted cells.
+At ss and -40 C the extracted cell writes more slowly than the schematic.
 The wiring adds 1.93 fF to QB (the sum of its coupling capacitances in the extracted netlist), which MN1 must discharge while Q is still rising through MAR and MAW.
-Removing any one of QB's larger couplings from the netlist (to Q, to VVSS, or to the supplies) lets all sixteen samples write, so the miss comes from QB's total load and not from one wire.
-A pulse of 15 ns leaves 37.9 mV and one of 20 ns leaves 58.8 mV at mean - 3 sigma.
-The tile's write pulse at ss and -40 C must therefore be at least 15 ns, and the write_sweep bench takes 20 ns at every -40 C corner (Bit-cell benches, section Write pulse).
+With a 10 ns pulse, sample 11 of the extracted cell is found written only at 1.08 V, above a window of WWL levels in which it does not write (Bit-cell benches, section Write pulse).
+An earlier version of the deck judged the cell 3 ns after the pulse, when slow cells were still near the middle, and counted two samples as unwritten at 10 ns.
+With that deck, removing any one of QB's larger couplings from the netlist (to Q, to VVSS, or to the supplies) let all sixteen samples write, and we have not repeated that test with the 50 ns judge.
+A pulse of 15 ns leaves 53.3 mV and one of 20 ns leaves 71.5 mV at mean - 3 sigma, and the write_sweep bench takes 20 ns at every -40 C corner (Bit-cell benches, section Write pulse).
 This study runs the sizing study's deck, not that bench.
 
 ## Hold leakage

@@ -28,13 +28,19 @@ On every line Q - QB = c, the side of the square between the curves is their dis
 The curves are straight between sweep points, so the distance is straight in c between the points of either curve, and its greatest value lies on one of them, where the script evaluates it.
 A mode's SNM is the lesser of its two lobes, snm_col_mv is the lesser of the two BL cases, and hsnm_mv is the least of hold, row and column.
 A missing or garbled sweep, a sweep that does not run from 0 to VDD, a curve that rises, or a pair of curves that do not cross fails the run.
+Two curves can also cross only once and still leave a positive gap on both sides, for example two inverters of gain 0.5, which hold one state.
+The script therefore takes the loop gain, the product of the two curves' slopes, at every crossing, and fails the run unless one crossing is unstable, with a loop gain above 1.
+The check passed for all 7800 curve pairs of the cell's 0.8 V runs kept on the build machine, from signoff, the studies and the review, and it refused every mode of the review's runs at a supply of 0.15 V and below.
 
 ## Write sweep
 
 Every line moves on one shared pulse with 0.1 ns edges, starting at 1 ns.
 A switch holds Q for the first 0.5 ns and then opens.
 During the pulse WL is at VDD, WWLb at 0, VVSS at VDD and BL at the data, and WWL goes to the level under test.
-After the pulse every line returns to hold, and the cell is judged 3 ns later, when WWL has fallen and WWLb has risen, so the new state must stand with the loop closed.
+After the pulse every line returns to hold, and the cell is judged 50 ns later, when WWL has fallen and WWLb has risen, so the new state must stand with the loop closed.
+The bisection leaves the cell close to its switching boundary, where it resolves slowly.
+At ss and -40 C a judge 3 ns after the pulse read cells that were still near the middle as unwritten and gave a mean - 3 sigma of 58.9 mV, while 50 ns gives 71.8 mV and 300 ns 72.8 mV.
+At the other six corners 50 ns and 300 ns agree to 0.1 mV.
 
 For wm1 the cell holds 0 and BL is at VDD.
 The deck first tries WWL at 1.5 V, the lv devices' rated maximum, and if the cell flips it bisects 12 times between 0 and 1.5 V, to 0.37 mV.
@@ -42,6 +48,9 @@ wm1_mv is VDD less the least level that flips the cell.
 A cell that does not flip at 1.5 V gives VDD - 1.5 V less the shortfall of Q below inverter 1's switching point at the end of that pulse, so the figure stays negative and moves with mismatch.
 The switching point (trip_mv) comes from a DC sweep of Q in hold in the same run.
 wm0_mv is found the same way for writing 0 into a cell that holds 1, with BL at 0.
+After each bisection the deck runs once more with WWL at VDD, and the post script fails the run unless that run writes exactly when the level found lies at or below VDD.
+The bisection assumes that a higher level writes at least as well, and a cell that writes only in a window of levels would break it.
+In a scan made during review, whose scripts are not kept in the repository, one sample with a 10 ns pulse at ss and -40 C wrote from 0.75 to 0.91 V, failed from 0.92 to 1.07 V and wrote again above, while at the widths below no window was found at any corner or sample between 0.5 and 1.5 V in 10 mV steps.
 
 The transient's largest step is 200 ps.
 At ss and -40 C with the nominal models, 50, 100 and 200 ps gave the same two levels to 0.1 mV, while 500 ps moved wm1 by one bisection step.
@@ -50,11 +59,12 @@ At ss and -40 C with the nominal models, 50, 100 and 200 ps gave the same two le
 
 The tile's write pulse is the width of WLEN during a write, timed outside the tile.
 signoff gives a deck its temperature but not its corner, so the deck takes the pulse from the temperature.
+The widths hold at 0.8 V only.
 
 | Corner | Pulse (ns) | Reason |
 |---|---|---|
 | tt | 10 | wm1 222 mV at mean - 3 sigma with 10 ns |
-| ss_cold | 20 | 15 ns is the least that writes every sample (37.9 mV); 20 ns leaves margin for the wiring crossing |
+| ss_cold | 20 | at 10 ns one sample writes only in a window of WWL levels; 15 ns leaves 53.3 mV and 20 ns 71.5 mV, kept for the wiring crossing |
 | ff_hot | 10 | 368 mV with 10 ns |
 | sf_cold | 20 | every -40 C corner takes the ss width |
 | sf_hot | 10 | 259 mV with 10 ns |
@@ -62,24 +72,28 @@ signoff gives a deck its temperature but not its corner, so the deck takes the p
 | fs_hot | 10 | 409 mV with 10 ns |
 
 The table below, wm1 mean - 3 sigma over 16 samples on the extracted cell, is the ground for these widths.
-It comes from `python -m oshen_tile.studies.extracted_write --corners tt ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot --pulses 5 10 15 20` at commit 34d9968, which runs the sizing study's deck on the netlist of `signoff extract signoff/tile.toml bitcell_9t`.
+It comes from `python -m oshen_tile.studies.extracted_write --corners tt ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot --pulses 5 10 15 20` at commit f4f6576, which runs the sizing study's deck, judged 50 ns after the pulse as the bench is, on the netlist of `signoff extract signoff/tile.toml bitcell_9t`.
+That deck has no run at VDD after its bisection.
 
 | Corner | 5 ns (mV) | 10 ns (mV) | 15 ns (mV) | 20 ns (mV) |
 |---|---|---|---|---|
-| tt | 188.4 | 221.8 | 238.6 | 250.0 |
-| ss_cold | -508.8 | -305.2 | 37.9 | 58.8 |
+| tt | 188.4 | 221.7 | 238.6 | 249.9 |
+| ss_cold | -742.3 | -220.6 | 53.3 | 71.5 |
 | ff_hot | 337.0 | 368.3 | 382.5 | 390.6 |
-| sf_cold | 6.9 | 61.9 | 78.6 | 88.8 |
+| sf_cold | 8.2 | 61.9 | 78.5 | 88.5 |
 | sf_hot | 219.5 | 258.5 | 278.5 | 291.6 |
-| fs_cold | 174.8 | 211.3 | 228.0 | 238.3 |
+| fs_cold | 175.3 | 211.5 | 228.2 | 238.6 |
 | fs_hot | 372.3 | 408.8 | 426.2 | 436.8 |
 
-At ss and -40 C, MN1 must pull QB down through its wiring load while Q rises through MAR and MAW in series, and 10 ns leaves two of the sixteen samples unwritten (Bit cell layout, section Extracted cell against the schematic).
+At ss and -40 C, MN1 must pull QB down through its wiring load while Q rises through MAR and MAW in series.
+With 10 ns sample 11 there gives -282.1 mV, because its bisection ends at 1.08 V, above a window of levels in which the cell does not write.
+It is the sample that the review scan of the section Write sweep found writing from 0.75 to 0.91 V.
+The bench's run at VDD would fail such a run rather than print it, and at 15 and 20 ns no window was found.
 The read's WL-to-output budget at the same corner is also 20 ns.
 
 ## Results
 
-The tables come from `signoff run signoff/tile.toml` at commit 752035f, which ended SIGNOFF OPEN with both rows met.
+The tables come from `signoff run signoff/tile.toml` at commit f4f6576, which ended SIGNOFF OPEN with both rows met.
 Mean, sigma and the least sample are taken from the per-sample figures of that run (build/signoff/tile/spec), and mean - 3 sigma is the row's figure.
 
 | Corner | hsnm mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Least sample (mV) | Least mode (samples) |
@@ -95,33 +109,33 @@ Mean, sigma and the least sample are taken from the per-sample figures of that r
 | Corner | Pulse (ns) | wm1 mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Least sample (mV) | wm0 mean - 3 sigma (mV) |
 |---|---|---|---|---|---|---|
 | tt | 10 | 258.0 | 11.9 | 222.2 | 232.4 | 469.1 |
-| ss_cold | 20 | 95.1 | 12.1 | 58.9 | 72.0 | 410.2 |
+| ss_cold | 20 | 110.5 | 12.9 | 71.8 | 82.6 | 410.4 |
 | ff_hot | 10 | 408.6 | 13.3 | 368.6 | 383.6 | 515.4 |
-| sf_cold | 20 | 120.2 | 10.5 | 88.7 | 99.1 | 422.7 |
+| sf_cold | 20 | 120.8 | 10.7 | 88.6 | 99.4 | 422.7 |
 | sf_hot | 10 | 296.1 | 12.5 | 258.6 | 272.3 | 469.8 |
-| fs_cold | 20 | 272.7 | 11.3 | 238.8 | 246.3 | 482.5 |
+| fs_cold | 20 | 273.2 | 11.5 | 238.7 | 246.3 | 482.5 |
 | fs_hot | 10 | 447.2 | 12.7 | 409.2 | 421.3 | 533.5 |
 
-The least hsnm is 138.2 mV at fs and 125 C against the limit of 26 mV, and the least wm1 is 58.9 mV at ss and -40 C against 0.001 mV.
+The least hsnm is 138.2 mV at fs and 125 C against the limit of 26 mV, and the least wm1 is 71.8 mV at ss and -40 C against 0.001 mV.
 The hold SNM is never the least mode.
-The two BL cases of the column half-select differ by at most 4.0 mV in any sample, and BL at 0 gave the lower SNM in 37 of the 112 samples.
+The two BL cases of the column half-select differ by at most 4.0 mV in any sample. BL at 0 gave the lower SNM in 7 of the 112 samples, all at sf and -40 C, and the same to the printed 0.001 mV in 30.
 MAR is off in that mode, so BL reaches X only through MAR's off current.
 
 ## Cross-checks
 
 - The SNM arithmetic is checked against a hand calculation on straight-line inverter curves in tests/test_butterfly.py. With the curves falling from VDD at a1 to 0 at b1 and from a2 to b2, gain k, the lobe that holds Q at 0 has the side a1 + (VDD - a1 - b2) / (k + 1). The curves (0.2, 0.4) against (0.3, 0.5) give 0.22 and 0.32 V, and the script gives the same to 1 nV in both orders.
 - The sizing study's deck forces its nodes with switches and writes its bisection from Python, apart from the benches. On the schematic at tt with the nominal models, it gives hsnm 248.39 mV against the bench's 248.39 mV and wm1 274.49 mV against 274.85 mV (tests/test_bench_second_simulation.py, which holds them within 0.5 and 2 mV).
-- Our runner for the benches outside signoff (`common.run_bench`) gave hsnm 253.962 mV and wm1 95.776 mV for ss_cold sample 1 of the extracted cell, the figures that signoff printed for the same sample.
+- Our runner for the benches outside signoff (`common.run_bench`) gave the figures that signoff printed for ss_cold sample 1 of the extracted cell, to the last printed digit.
 - The DC write study puts the DC flip point beside the timed figure (DC write study).
 
 ## Run time
 
-One run of each deck took the CPU times below, measured with `common.run_bench` on the extracted cell, samples 1 and 2 at every short-form corner, one thread each.
+One run of each deck took the CPU times below, measured with `common.run_bench` on the extracted cell at f4f6576, samples 1 and 2 at every short-form corner, one thread each, while another study ran on four other cores.
 
 | Bench | Least (s) | Greatest (s) | Budget (s) |
 |---|---|---|---|
-| butterfly | 0.41 | 0.80 | 2 |
-| write_sweep | 0.56 | 1.37 | 4 |
+| butterfly | 0.42 | 0.83 | 2 |
+| write_sweep | 1.18 | 2.12 | 4 |
 
 A whole `signoff run signoff/tile.toml` holds 224 bench runs and the fault's 112, and the CI ledger gives its time on two cores.
 
@@ -132,7 +146,7 @@ MNP is then always on and MNN is on except in the row being read, so the feedbac
 Its first lines say that it is a deliberate test bug.
 With the patch applied, `signoff run signoff/tile.toml --only drc,lvs` passed DRC and LVS on bitcell_9t and bitcell_9t_2x2.
 
-In the run at 752035f, signoff planted the fault in a copy, rebuilt it with `make layouts`, and reported it caught by spec:wm1.
+In the run at f4f6576, signoff planted the fault in a copy, rebuilt it with `make layouts`, and reported it caught by spec:wm1.
 Every sample of every corner gave a negative and distinct wm1.
 
 | Corner | Least wm1 (mV) | Greatest wm1 (mV) | Mean - 3 sigma (mV) | Samples that flipped below 1.5 V |
@@ -150,7 +164,7 @@ tests/test_write_feedback_fault.py applies the patch to a copy of the generator 
 
 ## What was run and what was not
 
-We ran `signoff run signoff/tile.toml` at 752035f, the extracted-write study at four pulse widths, the CPU measurement above, and the tests named here.
+We ran `signoff run signoff/tile.toml` at f4f6576, the extracted-write study at four pulse widths, the CPU measurement above, and the tests named here.
 The full form (`make characterise`) has not been run, so its hsnm and wm1 rows stay pending.
-The wiring crossing of the studies has not been run, and ss and -40 C, with 58.9 mV, is the corner it must check first.
+The wiring crossing of the studies has not been run, and ss and -40 C, with 71.8 mV, is the corner it must check first.
 wm0 is printed and has no row.

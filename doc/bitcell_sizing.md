@@ -68,11 +68,11 @@ With MNN at 0.6 um that sigma is 11.0 mV.
 | Corner | Pulse (ns) | hsnm (mV) | Least mode | wm1 (mV) | wm0 (mV) |
 |---|---|---|---|---|---|
 | tt | 10 | 184.3 | column half-select, BL at VDD | 238.2 | 478.2 |
-| ss_cold | 10 | 190.0 | column half-select, BL at VDD | 57.0 | 396.1 |
+| ss_cold | 10 | 190.0 | column half-select, BL at VDD | 77.9 | 396.0 |
 | ff_hot | 10 | 148.3 | column half-select, BL at VDD | 381.2 | 524.1 |
-| sf_cold | 10 | 231.5 | column half-select, BL at VDD | 70.0 | 421.0 |
+| sf_cold | 10 | 231.5 | column half-select, BL at VDD | 70.6 | 421.0 |
 | sf_hot | 10 | 178.2 | column half-select, BL at VDD | 272.2 | 479.0 |
-| fs_cold | 10 | 166.7 | column half-select, BL at VDD | 233.3 | 477.4 |
+| fs_cold | 10 | 166.7 | column half-select, BL at VDD | 233.6 | 477.4 |
 | fs_hot | 10 | 125.1 | column half-select, BL at VDD | 429.1 | 542.9 |
 
 ### SNM, hold
@@ -140,11 +140,11 @@ With MNN at 0.6 um that sigma is 11.0 mV.
 | Corner | Pulse (ns) | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Least sample (mV) |
 |---|---|---|---|---|---|
 | tt | 10 | 269.8 | 10.5 | 238.2 | 251.8 |
-| ss_cold | 10 | 88.6 | 10.5 | 57.0 | 69.8 |
+| ss_cold | 10 | 105.2 | 9.1 | 77.9 | 84.4 |
 | ff_hot | 10 | 416.2 | 11.6 | 381.2 | 392.4 |
-| sf_cold | 10 | 104.6 | 11.5 | 70.0 | 84.4 |
+| sf_cold | 10 | 105.1 | 11.5 | 70.6 | 84.8 |
 | sf_hot | 10 | 306.4 | 11.4 | 272.2 | 284.7 |
-| fs_cold | 10 | 261.9 | 9.5 | 233.3 | 247.0 |
+| fs_cold | 10 | 262.1 | 9.5 | 233.6 | 247.4 |
 | fs_hot | 10 | 461.9 | 10.9 | 429.1 | 442.9 |
 
 ### wm0
@@ -152,14 +152,14 @@ With MNN at 0.6 um that sigma is 11.0 mV.
 | Corner | Pulse (ns) | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Least sample (mV) |
 |---|---|---|---|---|---|
 | tt | 10 | 494.2 | 5.3 | 478.2 | 485.4 |
-| ss_cold | 10 | 418.2 | 7.4 | 396.1 | 408.5 |
+| ss_cold | 10 | 418.1 | 7.4 | 396.0 | 408.2 |
 | ff_hot | 10 | 540.2 | 5.4 | 524.1 | 532.7 |
 | sf_cold | 10 | 437.1 | 5.4 | 421.0 | 428.3 |
 | sf_hot | 10 | 494.9 | 5.3 | 479.0 | 487.3 |
 | fs_cold | 10 | 494.3 | 5.6 | 477.4 | 485.8 |
 | fs_hot | 10 | 558.7 | 5.3 | 542.9 | 551.3 |
 
-Each run took 2.20 CPU-seconds on average and 2.90 at most, for four butterfly modes and two write bisections together.
+Each run took 4.21 CPU-seconds on average and 7.23 at most, for four butterfly modes and two write bisections together.
 The tables were made with `python -m oshen_tile.studies.bitcell_sizing --samples 16`.
 
 ## Alternatives

@@ -26,17 +26,17 @@ Both columns use the same seeds, but we compare only their statistics, not the s
 
 ## Results
 
-The tables come from `PDK_ROOT=/opt/pdk .venv/bin/python -m oshen_tile.studies.dc_write`, run from the repository root.
+The tables come from `PDK_ROOT=/opt/pdk .venv/bin/python -m oshen_tile.studies.dc_write`, run from the repository root at commit f4f6576, whose write_sweep bench judges the cell 50 ns after the pulse.
 The flip level and the margins in the first five columns are those of the nominal models, and the last two columns are taken over the 16 samples.
 
 | Corner | Pulse (ns) | DC flip level (V) | DC margin (mV) | Timed wm1 (mV) | DC margin mean - 3 sigma (mV) | Timed wm1 mean - 3 sigma (mV) |
 |---|---|---|---|---|---|---|
 | tt | 10 | 0.341 | 458.8 | 259.5 | 417.3 | 222.2 |
-| ss_cold | 20 | 0.335 | 464.8 | 95.8 | 422.6 | 58.9 |
+| ss_cold | 20 | 0.335 | 464.8 | 113.0 | 422.6 | 71.8 |
 | ff_hot | 10 | 0.342 | 457.8 | 409.6 | 414.0 | 368.6 |
-| sf_cold | 20 | 0.397 | 402.8 | 120.7 | 360.3 | 88.7 |
+| sf_cold | 20 | 0.397 | 402.8 | 121.4 | 360.3 | 88.6 |
 | sf_hot | 10 | 0.377 | 422.8 | 297.6 | 379.5 | 258.6 |
-| fs_cold | 20 | 0.308 | 491.8 | 274.1 | 450.4 | 238.8 |
+| fs_cold | 20 | 0.308 | 491.8 | 274.9 | 450.4 | 238.7 |
 | fs_hot | 10 | 0.283 | 516.8 | 449.2 | 474.7 | 409.2 |
 
 At every corner the DC margin exceeds the timed one, both with the nominal models and at mean - 3 sigma.
@@ -45,15 +45,15 @@ Every sweep flipped, and the bench wrote every cell.
 | Corner | Inverter 1 switching point (V) | DC flip level (V) | Timed flip level (V) |
 |---|---|---|---|
 | tt | 0.308 | 0.341 | 0.541 |
-| ss_cold | 0.302 | 0.335 | 0.704 |
+| ss_cold | 0.302 | 0.335 | 0.687 |
 | ff_hot | 0.317 | 0.342 | 0.390 |
 | sf_cold | 0.354 | 0.397 | 0.679 |
 | sf_hot | 0.340 | 0.377 | 0.502 |
-| fs_cold | 0.280 | 0.308 | 0.526 |
+| fs_cold | 0.280 | 0.308 | 0.525 |
 | fs_hot | 0.263 | 0.283 | 0.351 |
 
 Each run took one thread.
-A DC run took 0.3 s of CPU time and a timed run 0.6 to 1.0 s, and the whole study took 34 s on four workers.
+A DC run took 0.3 to 0.4 s of CPU time and a timed run 1.5 to 2.0 s.
 
 ## Why the timed figure is the row's figure
 
@@ -65,9 +65,9 @@ At every corner the DC flip level is that point plus 20 to 43 mV, and across the
 The DC figure therefore measures inverter 1's switching point and the balance of leakage on Q, not the drive of MAR and MAW.
 The pulse adds time.
 Within 10 or 20 ns, MAR and MAW in series must charge Q and its wiring while MN1 discharges QB's load, and the cell must then hold with the loop closed.
-That needs WWL well above threshold, and the timed flip level moves with the nMOS corner, from 0.351 V at fs_hot to 0.704 V at ss_cold, even though ss_cold has a 20 ns pulse.
-The DC margin overstates the timed one by 48 mV at ff_hot and by 369 mV at ss_cold, and it ranks ss_cold among the better corners where the timed figure ranks it worst.
-Bit cell layout, section Extracted cell against the schematic, records that at ss and -40 C a 10 ns pulse does not write two of sixteen extracted cells, at a corner where the DC figure claims 423 mV at mean - 3 sigma.
+That needs WWL well above threshold, and the timed flip level moves with the nMOS corner, from 0.351 V at fs_hot to 0.687 V at ss_cold, even though ss_cold has a 20 ns pulse.
+The DC margin overstates the timed one by 48 mV at ff_hot and by 352 mV at ss_cold, and it ranks ss_cold among the better corners where the timed figure ranks it worst.
+Bit cell layout, section Extracted cell against the schematic, records that at ss and -40 C a 10 ns pulse leaves one of sixteen extracted cells written only at 1.08 V, at a corner where the DC figure claims 423 mV at mean - 3 sigma.
 For these reasons the timed figure is the one the row reports.
 
 ## What was run and what was not
