@@ -55,12 +55,13 @@ Writing 0 pulls Q down through the same pair and keeps a wide margin at every co
 We ran the chosen sizes at the seven corners with 16 mismatch samples each, seeds 1 to 16.
 The write pulse is 10 ns at every corner.
 The tile's write pulse is 20 ns at -40 C and 10 ns at 27 C and 125 C (Bit-cell benches, section Write pulse), so at the cold corners these tables are pessimistic.
-On the extracted cell 10 ns is too short at ss and -40 C, where two of the sixteen samples do not write, while 15 ns and 20 ns write them all (Bit cell layout, section Extracted cell against the schematic).
+On the extracted cell 10 ns is too short at ss and -40 C, where one of the sixteen samples writes only in a window of WWL levels, while 15 ns and 20 ns write them all (Bit cell layout, section Extracted cell against the schematic).
 hsnm is the least of a sample's four butterfly SNMs, in hold, in row half-select, and in column half-select with BL at 0 and at VDD.
 wm1 and wm0 are VDD less the least WWL level that writes a 1 or a 0 into the cell within the pulse.
-The level is found by bisection up to 1.5 V and judged after WWL falls and WWLb rises, so the cell must hold the new state with its loop closed.
+The level is found by bisection up to 1.5 V and judged 50 ns after WWL falls and WWLb rises, so the cell must hold the new state with its loop closed.
+Before commit f4f6576 the deck judged the cell 3 ns after the pulse, which read slow cells at ss and -40 C as unwritten, and the tables here come from the 50 ns judge.
 The first table gives mean - 3 sigma for each corner, and the tables after it give mean, sigma, mean - 3 sigma and the least sample of each figure.
-The least hsnm is 125.1 mV at fs, 125 C, and the least wm1 is 57.0 mV at ss, -40 C.
+The least hsnm is 125.1 mV at fs, 125 C, and the least wm1 is 70.6 mV at sf, -40 C.
 The column half-select sets hsnm at every corner, and its figures with BL at 0 and at VDD lie within 1 mV of each other.
 With MNN at 0.3 um wide, the same command had given hsnm 106.6 mV at ss, -40 C, where the row half-select SNM spread with a sigma of 29.6 mV.
 With MNN at 0.6 um that sigma is 11.0 mV.
@@ -170,23 +171,23 @@ The table gives, for each figure, the mean - 3 sigma of the worst corner and nam
 The sets are ALTERNATIVES in the module.
 
 The set long_pull_ups holds the earlier sizes of MP1, MNP, MAR, MN1 and MAW, with long MP1, MNP and MAR, and takes MNN at 0.6 um from the chosen set.
-Its wm1 is 56.1 mV at ss, -40 C against 57.0 mV for the chosen set, its hsnm falls to 82.3 mV at ff, 125 C against 125.1 mV, and its pMOS row does not leave room for MDR in the new floorplan.
-With MAW at 0.26 um like MAR, in short_access, wm1 falls to 5.8 mV, so the long MAW carries the write of 1.
-With MN1 at 0.26 um, in short_pull_down, hsnm rises to 133.9 mV but wm1 falls to -492.2 mV, so the long MN1 is needed to lower the switching point.
-Narrowing MAW to 0.3 um, in narrow_access, cuts wm1 to 43.8 mV, and every length at 0.13 um, in all_short, leaves wm1 at -750.1 mV.
-Widening MAW to 0.9 um, in wide_write_access, gains on both figures, with wm1 at 65.2 mV and hsnm at 127.4 mV.
+Its wm1 is 55.6 mV at ss, -40 C against 70.6 mV at sf, -40 C for the chosen set, its hsnm falls to 82.3 mV at ff, 125 C against 125.1 mV, and its pMOS row does not leave room for MDR in the new floorplan.
+With MAW at 0.26 um like MAR, in short_access, wm1 falls to 20.9 mV, so the long MAW carries the write of 1.
+With MN1 at 0.26 um, in short_pull_down, hsnm rises to 133.9 mV but wm1 falls to -529.8 mV, so the long MN1 is needed to lower the switching point.
+Narrowing MAW to 0.3 um, in narrow_access, cuts wm1 to 57.8 mV, and every length at 0.13 um, in all_short, leaves wm1 at -754.0 mV.
+Widening MAW to 0.9 um, in wide_write_access, gains on both figures, with wm1 at 75.6 mV and hsnm at 127.4 mV.
 These runs do not show whether a 0.9 um MAW fits the nMOS chain within the cell area row, so the chosen set keeps 0.6 um.
 These figures are from the table below.
 
 | Set | Change from the chosen sizes | hsnm (mV) | Corner | wm1 (mV) | Corner | wm0 (mV) | Corner |
 |---|---|---|---|---|---|---|---|
-| chosen | none | 125.1 | fs_hot | 57.0 | ss_cold | 396.1 | ss_cold |
-| long_pull_ups | previous sizes, MP1, MNP and MAR at L 0.5 um, MN1 0.45 um and MAW 0.9 um wide | 82.3 | ff_hot | 56.1 | ss_cold | 418.1 | ss_cold |
-| short_access | MAW and MAR at L 0.26 um | 119.7 | fs_hot | 5.8 | ss_cold | 347.3 | ss_cold |
-| short_pull_down | MN1 at L 0.26 um | 133.9 | fs_hot | -492.2 | ss_cold | 406.4 | ss_cold |
-| narrow_access | MAW 0.3 um wide | 127.9 | fs_hot | 43.8 | ss_cold | 358.3 | ss_cold |
-| all_short | every L 0.13 um | 104.6 | ss_cold | -750.1 | ss_cold | 260.1 | ss_cold |
-| wide_write_access | MAW 0.9 um wide | 127.4 | fs_hot | 65.2 | ss_cold | 414.9 | ss_cold |
+| chosen | none | 125.1 | fs_hot | 70.6 | sf_cold | 396.0 | ss_cold |
+| long_pull_ups | previous sizes, MP1, MNP and MAR at L 0.5 um, MN1 0.45 um and MAW 0.9 um wide | 82.3 | ff_hot | 55.6 | ss_cold | 417.9 | ss_cold |
+| short_access | MAW and MAR at L 0.26 um | 119.7 | fs_hot | 20.9 | sf_cold | 347.2 | ss_cold |
+| short_pull_down | MN1 at L 0.26 um | 133.9 | fs_hot | -529.8 | ss_cold | 406.2 | ss_cold |
+| narrow_access | MAW 0.3 um wide | 127.9 | fs_hot | 57.8 | sf_cold | 357.9 | ss_cold |
+| all_short | every L 0.13 um | 104.6 | ss_cold | -754.0 | ss_cold | 259.5 | ss_cold |
+| wide_write_access | MAW 0.9 um wide | 127.4 | fs_hot | 75.6 | ss_cold | 414.6 | ss_cold |
 
 The table was made with `python -m oshen_tile.studies.bitcell_sizing --samples 16 --alternatives`.
 
