@@ -12,7 +12,7 @@ from oshen_tile.benches.butterfly import read_sweep, snm
 from oshen_tile.benches.write_sweep import TOP as WWL_MAX, margin
 from oshen_tile.cells.bitcell import DEVICES, SHARED_GATES, SIZES, subckt
 from oshen_tile.studies import thresholds
-from oshen_tile.studies.common import ALTERNATIVES, CORNERS, VDD, StudyError, models, read_results, simulate
+from oshen_tile.studies.common import ALTERNATIVES, CORNERS, VDD, StudyError, header, read_results, simulate
 
 
 def check_columns(sizes):
@@ -133,18 +133,9 @@ def control_write(name, data, pulse_ns):
 
 def deck(sizes, corner, sample, pulse_ns, netlist=None):
     """The testbench of one sample; netlist replaces the schematic subcircuit, for the extracted cell."""
-    process, temp = CORNERS[corner]
-    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
     start, flat, _, _ = pulse_timing(pulse_ns)
-    lines = [
-        f"bitcell_9t sizing, {corner}, sample {sample}",
-        f".lib {models()} {library}",
-    ]
-    if sample:
-        lines.append(f".option seed={sample}")
+    lines = header(f"bitcell_9t sizing, {corner}, sample {sample}", corner, sample)
     lines += [
-        f".temp {temp}",
-        f".param vdd={VDD}",
         ".option gmin=1e-15",
         "",
         netlist or subckt(sizes),

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from oshen_tile.cells import bitcell
-from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, read_results, simulate
+from oshen_tile.studies.common import CORNERS, VDD, StudyError, header, read_results, simulate
 from oshen_tile.studies.extracted_write import ExtractedError, extracted_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -99,14 +99,11 @@ def check_levels(levels, what):
 
 def deck(cell, corner, sample, arrangements=ARRANGEMENTS, stored=STORED, hold=HOLD):
     """One run of every arrangement and stored value on one cell, so each sample is the same cell throughout."""
-    process, temperature = CORNERS[corner]
+    _, temperature = CORNERS[corner]
     timing = Timing(pulse_ns(temperature))
-    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
     check_levels(hold, "hold")
-    lines = [f"bitcell_9t half-selected in the written column, {corner}, sample {sample}", f".lib {models()} {library}"]
-    if sample:
-        lines.append(f".option seed={sample}")
-    lines += [f".temp {temperature}", f".param vdd={VDD}", "", cell.rstrip("\n"), ""]
+    lines = header(f"bitcell_9t half-selected in the written column, {corner}, sample {sample}", corner, sample)
+    lines += ["", cell.rstrip("\n"), ""]
     lines += ["xcell bl wl wwl wwlb vvss q qb vdd 0 bitcell_9t", "vvdd vdd 0 {vdd}", ""]
     lines.append("* ROW AND COLUMN LINES")
     for line in LINES:

@@ -115,20 +115,24 @@ def read_results(log, names, optional=()):
         raise StudyError(str(error)) from None
 
 
+def header(title, corner, sample):
+    """A deck's title, models, seed, temperature and supply; sample 0 takes the models without mismatch."""
+    process, temp = CORNERS[corner]
+    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
+    lines = [title, f".lib {models()} {library}"]
+    if sample:
+        lines.append(f".option seed={sample}")
+    return lines + [f".temp {temp}", f".param vdd={VDD}"]
+
+
 # BENCHES OUTSIDE SIGNOFF
 def bench_deck(bench, corner, sample, netlist):
     """A bench of benches/ with the models, seed, temperature and supply ahead of the cells, as signoff runs it."""
-    process, temp = CORNERS[corner]
-    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
     path = BENCHES / f"{bench}.sp"
     if not path.is_file():
         raise StudyError(f"no bench {path}")
     title, body = path.read_text().split("\n", 1)
-    lines = [title, f".lib {models()} {library}"]
-    if sample:
-        lines.append(f".option seed={sample}")
-    lines += [f".temp {temp}", f".param vdd={VDD}", netlist.rstrip("\n"), body]
-    return "\n".join(lines)
+    return "\n".join([*header(title, corner, sample), netlist.rstrip("\n"), body])
 
 
 def run_bench(bench, corner, sample, netlist, folder):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from oshen_tile.benches.write_sweep import TOP
 from oshen_tile.studies.bitcell_sizing import statistics
-from oshen_tile.studies.common import CORNERS, VDD, StudyError, models, read_results, run_bench, simulate
+from oshen_tile.studies.common import CORNERS, VDD, StudyError, header, read_results, run_bench, simulate
 from oshen_tile.studies.extracted_write import ExtractedError, extracted_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -37,14 +37,8 @@ class Result:
 
 # DC DECK
 def deck(cell, corner, sample):
-    process, temp = CORNERS[corner]
-    library = f"mos_{process}_mismatch" if sample else f"mos_{process}"
-    lines = [f"* dc write flip point of bitcell_9t, {corner}, sample {sample}", f".lib {models()} {library}"]
-    if sample:
-        lines.append(f".option seed={sample}")
+    lines = header(f"* dc write flip point of bitcell_9t, {corner}, sample {sample}", corner, sample)
     lines += [
-        f".temp {temp}",
-        f".param vdd={VDD}",
         cell.rstrip("\n"),
         "",
         "* WRITE LEVELS",
