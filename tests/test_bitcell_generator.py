@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from oshen_tile.cells import bitcell, build
-from oshen_tile.cells.bitcell import SIZES, CellError, Drawing
+from oshen_tile.cells.bitcell import SIZES, CellError
+from oshen_tile.primitives.drawing import Drawing, LayoutError
 from oshen_tile.tech import kit
 from oshen_tile.templates import loader, variants
 from oshen_tile.templates.loader import TemplateError
@@ -81,7 +82,7 @@ def test_layout_places_every_device_and_tap(templates):
 def test_missing_template_is_refused(templates, device):
     missing = bitcell.tap_name(device) if device in bitcell.TAPS else bitcell.variant_name(device)
     partial = {name: template for name, template in templates.items() if name != missing}
-    with pytest.raises(CellError, match=f"bitcell_9t: no template {missing}; cut it first"):
+    with pytest.raises(LayoutError, match=f"bitcell_9t: no template {missing}; cut it first"):
         bitcell.layout(partial)
 
 
@@ -93,7 +94,7 @@ def test_off_grid_rect_is_refused(box):
 
 @pytest.mark.parametrize("box", [(1000, 0, 1000, 500), (0, 500, 1000, 500), (1000, 0, 0, 500)])
 def test_rect_of_no_area_is_refused(box):
-    with pytest.raises(CellError, match="probe: a Metal1 shape of no area"):
+    with pytest.raises(LayoutError, match="probe: a Metal1 shape of no area"):
         Drawing("probe", {}).rect("Metal1", *box)
 
 

@@ -1,7 +1,8 @@
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin, Rect
+from laygo2.object.physical import Instance, Pin
 
+from oshen_tile.primitives.drawing import CONTACT, VIA, Drawing, LayoutError
 from oshen_tile.tech import grids, kit
 from oshen_tile.templates.variants import CONTACTED_FINGER_NM, check, device
 
@@ -36,11 +37,9 @@ WWL_COLUMN = 2760             # Metal2
 BL_COLUMN = 3850              # Metal4
 
 WL_CONTACT = 3600              # off the gate centre, to clear X
-CONTACT = 160
-VIA = 190
 
 
-class CellError(ValueError):
+class CellError(LayoutError):
     pass
 
 
@@ -166,50 +165,6 @@ def check_topology():
         _, left, right = PLACEMENT[name]
         if {left, right} != {drain, source}:
             raise CellError(f"{name} is drawn between {left} and {right} but wired between {drain} and {source}")
-
-
-# DRAWING
-class Drawing:
-    def __init__(self, name, templates):
-        self.design = Design(name=name, libname=LIBRARY)
-        self.templates = templates
-        self.grid = grids.placement()
-        self.count = 0
-
-    def place(self, name, template_name, origin, transform="R0"):
-        if template_name not in self.templates:
-            raise CellError(f"{self.design.cellname}: no template {template_name}; cut it first")
-        template = self.templates[template_name]
-        instance = template.generate(name=name, transform=transform)
-        position = self.grid.mn([grids.snap(origin[0]), grids.snap(origin[1])])
-        self.design.place(instance, self.grid, position)
-        return instance
-
-    def rect(self, layer, x0, y0, x1, y1):
-        for value in (x0, y0, x1, y1):
-            grids.snap(value)
-        if x1 <= x0 or y1 <= y0:
-            raise CellError(f"{self.design.cellname}: a {layer} shape of no area at {x0}, {y0}, {x1}, {y1}")
-        self.count += 1
-        self.design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], name=f"r{self.count}"))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def pin(self, net, layer, x0, y0, x1, y1):
-        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net, name=f"pin_{net}"))
-
-    def poly_contact(self, x, y):
-        self.square("Cont", x, y, CONTACT)
-
-    def stack(self, x, y, top, pad_width=500, pad_height=290):
-        """Vias from Metal1 up to the top metal at one point, with landing pads."""
-        levels = ["Metal1", "Metal2", "Metal3", "Metal4"]
-        cuts = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}
-        for metal in levels[1:levels.index(top) + 1]:
-            self.square(cuts[metal], x, y, VIA)
-            if metal != top:
-                self.rect(metal, x - pad_width // 2, y - pad_height // 2, x + pad_width // 2, y + pad_height // 2)
 
 
 # LAYOUT
