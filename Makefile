@@ -39,6 +39,7 @@ test-code: layouts
 
 test-signoff: test-code
 	signoff run signoff/tile.toml
+	signoff run signoff/primitives.toml
 
 # STUDIES
 thresholds: $(VENV)/installed

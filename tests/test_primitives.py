@@ -103,6 +103,24 @@ def test_bank_bits(bits, accepted):
             capacitor_bank("probe", bits=bits)
 
 
+@pytest.mark.parametrize("ratio, reference, accepted", [(1, 1, False), (3, 1, False), (2, 1, True), (1, 2, True), (3, 2, True)])
+def test_mirror_needs_one_even_count_to_share_a_centre(ratio, reference, accepted):
+    if accepted:
+        current_mirror("probe", "nmos", 1.0, 1.0, ratio=ratio, reference=reference)
+    else:
+        with pytest.raises(PrimitiveError, match="cannot share a centre"):
+            current_mirror("probe", "nmos", 1.0, 1.0, ratio=ratio, reference=reference)
+
+
+@pytest.mark.parametrize("width, length, accepted", [(10.0, 1.0, True), (10.005, 1.0, False), (1.0, 10.0, True), (1.0, 10.01, False)])
+def test_sizes_over_the_kit_maximum_are_refused(width, length, accepted):
+    if accepted:
+        transistor_array("probe", "pmos", width, length)
+    else:
+        with pytest.raises(PrimitiveError, match="over the kit's maximum"):
+            transistor_array("probe", "pmos", width, length)
+
+
 def test_mirror_ratio_must_be_whole():
     with pytest.raises(PrimitiveError, match="ratio"):
         current_mirror("probe", "nmos", 1.0, 1.0, ratio=0)
@@ -137,6 +155,15 @@ def test_ring_width_limit(width, accepted):
     else:
         with pytest.raises(PrimitiveError, match="cannot hold a contact"):
             rings.ring("well", "VDD", BOX, width=width)
+
+
+@pytest.mark.parametrize("width, accepted", [(305, False), (310, True)])
+def test_ring_width_keeps_its_centre_line_on_the_grid(width, accepted):
+    if accepted:
+        rings.ring("substrate", "VSS", BOX, width=width)
+    else:
+        with pytest.raises(PrimitiveError, match="multiple of 10 nm"):
+            rings.ring("substrate", "VSS", BOX, width=width)
 
 
 @pytest.mark.parametrize("clearance, accepted", [(205, False), (210, True)])
@@ -230,6 +257,26 @@ def test_gallery_layouts_label_every_port(templates, primitive):
     design = primitive.layout(templates)
     labelled = {pin.netname for pin in design.pins.values()}
     assert labelled == set(primitive.ports)
+
+
+def test_rows_of_pmos_share_one_well(templates):
+    design = common_centroid_pair("probe", "pmos", 0.5, 0.5, units=4, rows=2, ring=False).layout(templates)
+    assert sum(1 for rect in design.rects.values() if rect.layer[0] == "NWell") == 1
+
+
+OUTSIDE = {"NWell", "pSD"}    # the ring's own well and implant overhang its Activ
+
+
+@pytest.mark.parametrize("primitive", gallery.cells(), ids=lambda primitive: primitive.name)
+def test_ring_encloses_everything(templates, primitive):
+    design = primitive.layout(templates)
+    activ = [np.asarray(rect.xy) for rect in design.rects.values() if rect.layer[0] == "Activ"]
+    x0, y0 = np.min([box[0] for box in activ], axis=0)
+    x1, y1 = np.max([box[1] for box in activ], axis=0)
+    for rect in design.rects.values():
+        if rect.layer[0] not in OUTSIDE:
+            box = np.asarray(rect.xy)
+            assert x0 <= box[0][0] and y0 <= box[0][1] and box[1][0] <= x1 and box[1][1] <= y1, rect.layer
 
 
 def test_missing_template_is_refused(templates):

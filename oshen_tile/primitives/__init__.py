@@ -36,20 +36,20 @@ class Primitive:
     kind: str
     ports: list
     bulk: str
-    rows: list                          # (variant, islands, contact track order, gate track order)
+    rows: list                          # (islands of (variant, fingers), contact track order, gate track order)
     ring: bool = True
     clearance: int = 300
     notes: dict = field(default_factory=dict)
 
     def variants(self):
-        return list({row[0].name: row[0] for row in self.rows}.values())
+        return list({variant.name: variant for islands, _, _ in self.rows for variant, _ in islands}.values())
 
     def netlist(self):
         model = f"sg13_lv_{self.kind}"
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for variant, islands, _, _ in self.rows:
-            for island in islands:
-                for finger in island:
+        for islands, _, _ in self.rows:
+            for variant, fingers in islands:
+                for finger in fingers:
                     lines.append(f"X{finger.name} {finger.left} {finger.gate} {finger.right} {self.bulk} {model} "
                                  f"w={variant.w_nm / 1000:.3f}u l={variant.l_nm / 1000:.3f}u ng=1")
         lines.append(f".ends {self.name}")
@@ -57,8 +57,8 @@ class Primitive:
 
     def layout(self, templates):
         rows = RowDrawing(self.name, templates, self.kind, self.bulk)
-        for variant, islands, above, below in self.rows:
-            rows.add_row(variant, islands, above, below)
+        for islands, above, below in self.rows:
+            rows.add_row(islands, above, below)
         columns = rows.finish(self.ports)
         if self.ring:
             ring = rings.ring(RING_KINDS[self.kind], self.bulk, rows.bounds, clearance=self.clearance)

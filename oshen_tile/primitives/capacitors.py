@@ -4,7 +4,7 @@ from oshen_tile.primitives.rows import PrimitiveError, chain
 GROUND = "VSS"
 
 
-def capacitor_bank(name, bits=4, unit=(0.5, 0.26), switch=(0.3, 0.13), split=True, dummies=1, ring=True):
+def capacitor_bank(name, bits=4, unit=(0.5, 0.26), switch=(0.3, 0.13), split=True, dummies=0, ring=True):
     """Binary nMOS capacitor bank: bit i holds 2^i unit capacitors and 2^i switch fingers on each side.
 
     A unit's gate is the node and its joined source and drain the bottom plate, which the switch
@@ -19,23 +19,20 @@ def capacitor_bank(name, bits=4, unit=(0.5, 0.26), switch=(0.3, 0.13), split=Tru
     gate = transistor("nmos", *switch, f"{name}: switch")
     sides = [("A", "NA", "T"), ("B", "NB", "TB")] if split else [("A", "NA", "T")]
 
+    # An off switch leaves its plate floating, so whatever loads the plate shrinks the unit's step. Each
+    # bit's switch therefore sits beside its capacitors, its plate is a short track of its own, and no
+    # dummy sits on a plate, since a fixed load per bit would take most from the small bits.
     rows = []
-    for side, node, _ in sides:
+    for side, node, control in sides:
         islands = []
         for bit in range(bits):
             plate = f"P{side}{bit}"
-            islands.append(chain(f"C{side}{bit}", [""] * 2 ** bit, {"": (plate, node)}, plate, dummies, GROUND))
-        rows.append((cap, islands, [f"P{side}{bit}" for bit in range(bits)], [node, GROUND]))
+            islands.append((cap, chain(f"C{side}{bit}", [""] * 2 ** bit, {"": (plate, node)}, plate, 0, GROUND)))
+            islands.append((gate, chain(f"S{side}{bit}", [""] * 2 ** bit, {"": (plate, f"{control}{bit}")}, GROUND, dummies, GROUND)))
+        plates = [f"P{side}{bit}" for bit in range(bits)]
+        controls = [f"{control}{bit}" for bit in range(bits)]
+        rows.append((islands, [GROUND] + plates, [node] + controls + [GROUND]))
 
-    islands = []
-    for side, _, control in sides:
-        # Widest bit first, so the even chains end on ground and bit 0's lone finger ends the diffusion
-        pattern = [bit for bit in reversed(range(bits)) for _ in range(2 ** bit)]
-        nets = {bit: (f"P{side}{bit}", f"{control}{bit}") for bit in range(bits)}
-        islands.append(chain(f"S{side}", pattern, nets, GROUND, dummies, GROUND))
-    plates = [f"P{side}{bit}" for side, _, _ in sides for bit in range(bits)]
     controls = [f"{control}{bit}" for _, _, control in sides for bit in range(bits)]
-    rows.append((gate, islands, [GROUND] + plates, controls + [GROUND]))
-
     ports = [node for _, node, _ in sides] + controls + [GROUND]
     return Primitive(name, "nmos", ports, GROUND, rows, ring=ring)

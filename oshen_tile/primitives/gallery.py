@@ -7,6 +7,7 @@ def cells():
     return [
         transistor_array("array_n_f4", "nmos", 1.0, 0.13, fingers=4),
         transistor_array("array_p_f3", "pmos", 0.5, 0.13, fingers=3, dummies=2),
+        transistor_array("array_p_w305", "pmos", 0.305, 0.26, fingers=2),
         transistor_array("array_n_narrow", "nmos", 0.15, 0.13, fingers=2, devices=2),
         transistor_array("array_n_islands", "nmos", 0.3, 0.26, fingers=1, devices=3, shared=False),
         common_centroid_pair("pair_n_abba", "nmos", 1.0, 0.26, units=2),

@@ -46,6 +46,8 @@ def ring(kind, net, box, width=300, clearance=300):
         raise PrimitiveError(f"a guard ring cannot close around the box {box}, which has no area")
     if width < least_width():
         raise PrimitiveError(f"a guard ring {width} nm wide cannot hold a contact; it needs {least_width()} nm")
+    if width % 10:
+        raise PrimitiveError(f"a guard ring {width} nm wide has no centre line on the 5 nm grid; give a multiple of 10 nm")
     least_clearance = round(1000 * kit.rule("Act_b"))
     if clearance < least_clearance:
         raise PrimitiveError(f"a guard ring {clearance} nm from its box is under the active space of {least_clearance} nm")
@@ -111,5 +113,6 @@ def tie(drawing, ring_, column_x, column_bottom):
     y = ring_.centre_line("bottom")
     drawing.rect("Metal3", column_x - 100, y - 145, column_x + 100, column_bottom)
     drawing.square("Via2", column_x, y, VIA)
-    drawing.rect("Metal2", column_x - 150, y - 250, column_x + 150, y + 250)
+    # The pad lies along the ring, inside its Activ, and is long enough for the Metal2 area (M2.d)
+    drawing.rect("Metal2", column_x - 260, y - 145, column_x + 260, y + 145)
     drawing.square("Via1", column_x, y, VIA)

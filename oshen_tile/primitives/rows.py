@@ -20,6 +20,7 @@ FIRST_CONTACT_TRACK = 350
 ROW_SPACE = 300
 COLUMN_SPACE = 400
 LEAST_COLUMN = 760         # Metal3 area of M3.d on a column of one via
+LEAST_TRACK = 760          # the same for Metal2 (M2.d)
 WELL_MARGIN = 310          # the pMOS templates' own NWell overhang
 
 
@@ -37,8 +38,7 @@ class Finger:
 
 @dataclass
 class Row:
-    variant: object
-    islands: list
+    islands: list                                  # (variant, fingers)
     fingers: list = field(default_factory=list)    # (finger, x of its template origin, y)
 
 
@@ -82,6 +82,7 @@ class RowDrawing:
         self.tracks = {}           # net: [(y, x_first, x_last)]
         self.bounds = None
         self.rows = []
+        self.wells = []
         self.top = 0
 
     def grow(self, x0, y0, x1, y1):
@@ -93,39 +94,39 @@ class RowDrawing:
         self.drawing.rect(layer, x0, y0, x1, y1)
         self.grow(x0, y0, x1, y1)
 
-    def template(self, variant):
+    def shape(self, variant):
+        """Geometry of one finger's template, in nm from its active's lower left corner."""
         if variant.name not in self.templates:
             raise LayoutError(f"{self.drawing.design.cellname}: no template {variant.name}; cut it first")
         template = self.templates[variant.name]
         pins = {name: np.asarray(pin.xy) for name, pin in template.pins().items()}
-        return template, pins
-
-    def add_row(self, variant, islands, above=None, below=None):
-        """Place islands (lists of fingers) left to right; above and below order the contact and gate tracks."""
-        template, pins = self.template(variant)
-        source_x = int(pins["S"][:, 0].mean())
-        drain_x = int(pins["D"][:, 0].mean())
-        pitch = drain_x - source_x
-        active = template.active
-        width, height = int(active[1][0]), int(active[1][1])
         gate = pins["G"]
-        gate_offset = int(gate[:, 0].mean())
-        gate_length = int(gate[1][0] - gate[0][0])
-        gate_bottom = int(gate[0][1])
-        strip_bottom = int(pins["S"][:, 1].mean())
+        return {
+            "source": int(pins["S"][:, 0].mean()),
+            "pitch": int(pins["D"][:, 0].mean() - pins["S"][:, 0].mean()),
+            "width": int(template.active[1][0]),
+            "height": int(template.active[1][1]),
+            "gate": int(gate[:, 0].mean()),
+            "length": int(gate[1][0] - gate[0][0]),
+            "gate_bottom": int(gate[0][1]),
+            "strip_bottom": int(pins["S"][:, 1].min()),
+        }
 
-        contacts, gates = [], []
-        for island in islands:
-            for left, right in zip(island, island[1:]):
+    def add_row(self, islands, above=None, below=None):
+        """Place islands, each a (variant, fingers) pair, left to right; above and below order the contact and gate tracks."""
+        shapes = {variant.name: self.shape(variant) for variant, _ in islands}
+        for _, fingers in islands:
+            for left, right in zip(fingers, fingers[1:]):
                 if left.right != right.left:
                     raise PrimitiveError(f"{self.drawing.design.cellname}: {left.name} ends on {left.right} "
                                          f"but {right.name} starts on {right.left}")
-        contact_nets = list(dict.fromkeys(net for island in islands for finger in island for net in (finger.left, finger.right)))
-        below_nets = list(dict.fromkeys(finger.gate for island in islands for finger in island))
+        contact_nets = list(dict.fromkeys(net for _, fingers in islands for finger in fingers for net in (finger.left, finger.right)))
+        below_nets = list(dict.fromkeys(finger.gate for _, fingers in islands for finger in fingers))
         contact_nets = order(contact_nets, above, "contact")
         below_nets = order(below_nets, below, "gate")
 
         # VERTICAL PLAN
+        height = max(shape["height"] for shape in shapes.values())
         gate_tracks = {net: -FIRST_GATE_TRACK - index * TRACK_PITCH for index, net in enumerate(below_nets)}
         contact_tracks = {net: height + FIRST_CONTACT_TRACK + index * TRACK_PITCH for index, net in enumerate(contact_nets)}
         lowest = min(gate_tracks.values()) - VIA_PAD
@@ -133,45 +134,47 @@ class RowDrawing:
 
         # FINGERS
         x = 0
-        placed = []
-        for island in islands:
-            for index, finger in enumerate(island):
-                origin = x + index * pitch
+        placed, contacts, gates = [], [], []
+        space = round(kit.rule("Act_b") * 1000)
+        for variant, fingers in islands:
+            shape = shapes[variant.name]
+            for index, finger in enumerate(fingers):
+                origin = x + index * shape["pitch"]
                 self.drawing.place(f"M{finger.name}", variant.name, (origin, base))
                 placed.append((finger, origin, base))
-                contacts.append((origin + source_x, finger.left))
-                gates.append((origin + gate_offset, finger.gate))
-            contacts.append((x + (len(island) - 1) * pitch + drain_x, island[-1].right))
-            right_edge = x + (len(island) - 1) * pitch + width
+                contacts.append((origin + shape["source"], finger.left, shape))
+                gates.append((origin + shape["gate"], finger.gate, shape))
+            contacts.append((x + len(fingers) * shape["pitch"] + shape["source"], fingers[-1].right, shape))
+            right_edge = x + (len(fingers) - 1) * shape["pitch"] + shape["width"]
             margin = WELL_MARGIN if self.kind == "pmos" else 0
-            self.grow(x - margin, base - margin, right_edge + margin, base + height + margin)
-            x = right_edge + round(kit.rule("Act_b") * 1000)
+            self.grow(x - margin, base - margin, right_edge + margin, base + shape["height"] + margin)
+            x = right_edge + space
 
         # GATE CONTACTS
-        pad_half = max(150, gate_length // 2)
         contact_y = base - GATE_CONTACT
-        for centre, net in gates:
+        for centre, net, shape in gates:
             track = base + gate_tracks[net]
+            pad_half = max(150, shape["length"] // 2)
             self.rect("GatPoly", centre - pad_half, contact_y - 150, centre + pad_half, contact_y + 150)
             # A narrow device's gate ends above the pad, so a strip of gate width joins them
-            if base + gate_bottom > contact_y + 150:
-                self.rect("GatPoly", centre - gate_length // 2, contact_y, centre + gate_length // 2, base + gate_bottom + 10)
+            if base + shape["gate_bottom"] > contact_y + 150:
+                half = shape["length"] // 2
+                self.rect("GatPoly", centre - half, contact_y, centre + half, base + shape["gate_bottom"] + 10)
             self.drawing.poly_contact(centre, contact_y)
             self.rect("Metal1", centre - STRIP_HALF, track, centre + STRIP_HALF, contact_y + 130)
             self.via1(centre, track)
             self.track(net, track, centre)
 
         # SOURCE AND DRAIN STRIPS
-        for centre, net in dict.fromkeys(contacts):
+        for centre, net, shape in {(centre, net): (centre, net, shape) for centre, net, shape in contacts}.values():
             track = base + contact_tracks[net]
-            self.rect("Metal1", centre - STRIP_HALF, base + strip_bottom, centre + STRIP_HALF, track)
+            self.rect("Metal1", centre - STRIP_HALF, base + shape["strip_bottom"], centre + STRIP_HALF, track)
             self.via1(centre, track)
             self.track(net, track, centre)
 
         if self.kind == "pmos":
-            self.drawing.rect("NWell", -WELL_MARGIN, base - WELL_MARGIN, x - round(kit.rule("Act_b") * 1000) + WELL_MARGIN,
-                              base + height + WELL_MARGIN)
-        self.rows.append(Row(variant, islands, placed))
+            self.wells.append((-WELL_MARGIN, base - WELL_MARGIN, x - space + WELL_MARGIN, base + height + WELL_MARGIN))
+        self.rows.append(Row(islands, placed))
         self.top = base + max(contact_tracks.values()) + VIA_PAD
 
     def via1(self, x, y):
@@ -187,14 +190,26 @@ class RowDrawing:
 
     def finish(self, ports, ring=None):
         """Draw the tracks and the Metal3 columns, label the ports, and return each net's column x."""
+        # One well over every pMOS row, since rows drawn apart would leave wells that no tie joins
+        if self.wells:
+            self.drawing.rect("NWell", min(box[0] for box in self.wells), min(box[1] for box in self.wells),
+                              max(box[2] for box in self.wells), max(box[3] for box in self.wells))
         nets = list(self.tracks)
         unknown = [net for net in ports if net not in nets and net != self.bulk]
         if unknown:
             raise PrimitiveError(f"{self.drawing.design.cellname}: ports {', '.join(unknown)} reach no device")
         left = min(first for tracks in self.tracks.values() for _, first, _ in tracks) - VIA_PAD
-        columns = {net: left - COLUMN_SPACE - index * TRACK_PITCH for index, net in enumerate(nets)}
-        for net, tracks in self.tracks.items():
+        # A net inside one row that no port names is joined by its own track alone, to keep its load small
+        local = [net for net, tracks in self.tracks.items() if net not in ports and len(tracks) == 1]
+        joined = [net for net in nets if net not in local]
+        columns = {net: left - COLUMN_SPACE - index * TRACK_PITCH for index, net in enumerate(joined)}
+        for net in local:
+            (y, first, last), = self.tracks[net]
+            grow = max(0, LEAST_TRACK - (last - first + 2 * VIA_PAD) + 9) // 10 * 5
+            self.rect("Metal2", first - VIA_PAD - grow, y - TRACK_HALF, last + VIA_PAD + grow, y + TRACK_HALF)
+        for net in joined:
             column = columns[net]
+            tracks = self.tracks[net]
             for y, _, last in tracks:
                 self.rect("Metal2", column - VIA_PAD, y - TRACK_HALF, last + VIA_PAD, y + TRACK_HALF)
                 self.drawing.square("Via2", column, y, VIA)

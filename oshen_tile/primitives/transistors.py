@@ -21,13 +21,13 @@ def transistor_array(name, kind, width, length, fingers=1, devices=1, dummies=1,
     keys = [str(index) for index in range(devices)] if devices > 1 else [""]
     nets = {key: (f"D{key}", f"G{key}") for key in keys}
     if shared:
-        islands = [chain("M", [key for key in keys for _ in range(fingers)], nets, "S", dummies, BULK)]
+        islands = [(variant, chain("M", [key for key in keys for _ in range(fingers)], nets, "S", dummies, BULK))]
     else:
-        islands = [chain(f"M{key}", [""] * fingers, {"": nets[key]}, "S", dummies, BULK) for key in keys]
+        islands = [(variant, chain(f"M{key}", [""] * fingers, {"": nets[key]}, "S", dummies, BULK)) for key in keys]
     ports = [f"D{key}" for key in keys] + [f"G{key}" for key in keys] + ["S", BULK]
     above = ["S"] + [f"D{key}" for key in keys]
     below = [f"G{key}" for key in keys] + [BULK]
-    return Primitive(name, kind, ports, BULK, [(variant, islands, above, below)], ring=ring)
+    return Primitive(name, kind, ports, BULK, [(islands, above, below)], ring=ring)
 
 
 def centroid_rows(units, rows):
@@ -50,7 +50,7 @@ def common_centroid_pair(name, kind, width, length, units=2, rows=1, dummies=1, 
     layout_rows = []
     for index, order in enumerate(centroid_rows(units, rows)):
         island = chain(f"R{index}" if rows > 1 else "", doubled(order), nets, "S", dummies, BULK)
-        layout_rows.append((variant, [island], ["S", "DA", "DB"], ["GA", "GB", BULK]))
+        layout_rows.append(([(variant, island)], ["S", "DA", "DB"], ["GA", "GB", BULK]))
     return Primitive(name, kind, ["DA", "DB", "GA", "GB", "S", BULK], BULK, layout_rows, ring=ring)
 
 
@@ -61,7 +61,10 @@ def current_mirror(name, kind, width, length, ratio=1, reference=1, dummies=1, r
     whole(reference, f"{name}: reference units", 1)
     whole(dummies, f"{name}: dummies", 0)
     outputs = ratio * reference
+    if reference % 2 and outputs % 2:
+        raise PrimitiveError(f"{name}: a reference of {reference} units and an output of {outputs} cannot share a centre, "
+                             "since both are odd; give an even reference")
     order = ["O"] * (outputs // 2) + ["R"] * reference + ["O"] * (outputs - outputs // 2)
     nets = {"R": ("IN", "IN"), "O": ("OUT", "IN")}
     island = chain("", doubled(order), nets, "S", dummies, BULK)
-    return Primitive(name, kind, ["IN", "OUT", "S", BULK], BULK, [(variant, [island], ["S", "IN", "OUT"], ["IN", BULK])], ring=ring)
+    return Primitive(name, kind, ["IN", "OUT", "S", BULK], BULK, [([(variant, island)], ["S", "IN", "OUT"], ["IN", BULK])], ring=ring)

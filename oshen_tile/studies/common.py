@@ -3,7 +3,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from oshen_tile.benches import BenchError, butterfly, read_values, write_sweep
+from oshen_tile.benches import BenchError, butterfly, cap_bank, mirror_ratio, pair_offset, read_values, write_sweep
 from oshen_tile.cells.bitcell import SIZES
 from oshen_tile.tech import kit
 
@@ -146,6 +146,12 @@ def run_bench(bench, corner, sample, netlist, folder):
             return butterfly.figures(folder, VDD), cpu
         if bench == "write_sweep":
             return write_sweep.figures(folder / "ngspice.log", VDD), cpu
+        if bench == "mirror_ratio":
+            return mirror_ratio.figures(folder / "ngspice.log", VDD), cpu
+        if bench == "pair_offset":
+            return pair_offset.figures(folder / "ngspice.log", VDD), cpu
+        if bench == "cap_bank":
+            return cap_bank.figures(folder / "ngspice.log"), cpu
     except BenchError as error:
         raise StudyError(f"{bench} in {folder}: {error}") from None
     raise StudyError(f"no post script for bench {bench}")

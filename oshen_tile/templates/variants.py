@@ -46,6 +46,8 @@ def check(variant, rules):
     if variant.pcell in DEVICES:
         least_w = round(rules[f"{variant.pcell}_minW"] * 1000)
         least_l = round(rules[f"{variant.pcell}_minL"] * 1000)
+        most_w = round(rules[f"{variant.pcell}_maxW"] * 1000)
+        most_l = round(rules[f"{variant.pcell}_maxL"] * 1000)
         if variant.ng < 1 or variant.ng != int(variant.ng):
             raise VariantError(f"{variant.name}: ng must be a whole number of 1 or more")
         finger = variant.w_nm / variant.ng
@@ -53,6 +55,10 @@ def check(variant, rules):
             raise VariantError(f"{variant.name}: finger width {finger / 1000:g} um is under the kit's minimum {least_w / 1000:g} um")
         if variant.l_nm < least_l:
             raise VariantError(f"{variant.name}: length {variant.l_nm / 1000:g} um is under the kit's minimum {least_l / 1000:g} um")
+        if finger > most_w:
+            raise VariantError(f"{variant.name}: finger width {finger / 1000:g} um is over the kit's maximum {most_w / 1000:g} um")
+        if variant.l_nm > most_l:
+            raise VariantError(f"{variant.name}: length {variant.l_nm / 1000:g} um is over the kit's maximum {most_l / 1000:g} um")
         if finger < CONTACTED_FINGER_NM and finger % 10:
             raise VariantError(f"{variant.name}: a finger of {finger / 1000:g} um, under 0.3 um, must be a multiple of 10 nm, "
                                "or the PCell draws it without contacts")

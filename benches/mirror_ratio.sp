@@ -1,0 +1,48 @@
+* current ratio of mirror_n_1to4
+xmirror in out 0 0 mirror_n_1to4
+vvdd vdd 0 {vdd}
+
+* REFERENCE
+* 10 uA gives the reference 0.15 to 0.22 V of overdrive at tt, ss at -40 C and ff at 125 C, so the mirror
+* stays out of weak inversion while V(IN) stays under 0.5 V.
+iin vdd in_sense 10u
+vin_sense in_sense in 0
+
+* OUTPUT
+* OUT follows V(IN) while vfollow is 1 and sits at vfixed while vfollow is 0.
+vfollow follow 0 1
+vfixed fixed 0 0
+bout out_force 0 v = v(in) * v(follow) + v(fixed)
+vout_sense out_force out 0
+
+.csparam supply={vdd}
+
+.control
+* OUT AT V(IN)
+op
+let vin = v(in)
+let iin = i(vin_sense)
+let iout = i(vout_sense)
+let vout = v(out)
+echo "mirror v_in = $&vin"
+echo "mirror i_in = $&iin"
+echo "mirror i_out = $&iout"
+echo "mirror v_out = $&vout"
+destroy all
+
+* OUT AT VDD / 2
+let half = supply / 2
+alter vfollow dc=0
+alter vfixed dc=$&half
+op
+let vin = v(in)
+let iin = i(vin_sense)
+let iout = i(vout_sense)
+let vout = v(out)
+echo "mirror v_in_half = $&vin"
+echo "mirror i_in_half = $&iin"
+echo "mirror i_out_half = $&iout"
+echo "mirror v_out_half = $&vout"
+destroy all
+.endc
+.end

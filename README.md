@@ -2,6 +2,8 @@
 
 oshen-tile is a Python library of laygo2 templates, grids and layout primitives for the sg13_lv devices of IHP SG13G2, and the memory blocks we build from it. The templates are cut from the kit's SG13_dev PCells by a KLayout script, and the grids, layer map and rule values come from the kit's own files. Every layout and its SPICE netlist are written by one generator.
 
+The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio and capacitor-bank step.
+
 The first block is `bitcell_9t`, a 9T bit-interleaved cell. A trimmed StrongARM sense amplifier follows, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
 
 ## Building and testing
@@ -13,12 +15,13 @@ make
 make test
 ```
 
-`make` creates .venv, cuts every template and writes every layout and netlist into build/. `make test` runs in two steps, and make stops at the first that fails.
+`make` creates .venv, cuts every template and writes every layout and netlist into build/, the gallery's included. `make test` runs in two steps, and make stops at the first that fails.
 
 1. pytest on our own code.
-2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv.
+2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv, and `signoff run signoff/primitives.toml` for the gallery.
 
-The signoff run simulates the benches of benches/ on the extracted cells at every short-form corner, and plants the faults of tests/faults in a copy of the project.
+The tile's run simulates the benches of benches/ on the extracted cells at every short-form corner, and plants the faults of tests/faults in a copy of the project.
+The gallery's run has limits of our own and no pending rows, so it must end in SIGNOFF PASS.
 A bench's post script (`python3 -m oshen_tile.benches.NAME`) reads what the deck wrote and prints its figures.
 It runs on the machine's python3, outside .venv, so oshen_tile/benches imports only the standard library, and a test holds it to that.
 
@@ -64,9 +67,9 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 
 | Path | Contents |
 |---|---|
-| `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), cells, export (GDS writer), benches (post scripts), studies, report reader |
-| `benches/` | ngspice decks: butterfly and write_sweep, which signoff runs, and the threshold study's bench |
-| `signoff/` | tile.toml and tile_full.toml, which include the locked limits copies and blocks.toml (cells, benches and faults), and pending |
+| `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), primitives (row engine, transistors, capacitor bank, guard ring, gallery), cells, export (GDS writer), benches (post scripts), studies, report reader |
+| `benches/` | ngspice decks: butterfly, write_sweep, mirror_ratio and cap_bank, which signoff runs, and the threshold study's bench |
+| `signoff/` | tile.toml and tile_full.toml, which include the locked limits copies and blocks.toml (cells, benches and faults), primitives.toml (the gallery, with limits of our own), and pending |
 | `tests/` | pytest, with our own inputs under tests/cases, files from signoff under tests/fixtures and the fault patches under tests/faults |
 | `doc/` | the cell note, study notes, the review table (design_review.rst) and the CI ledger |
 | `.ci/run` | CI entry |
