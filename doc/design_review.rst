@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -48,7 +48,7 @@ The first review listed only the findings it judged serious and graded them no f
      - signoff/primitives.toml has no locked pending rows, so any failing gallery item fails CI, and an analog configuration with no row is an error.
      - serious
      - The gallery joins ``make test`` only once it passes whole, with at least one binding row measured by a bench, and its runs stay under 3 CPU-minutes.
-     - Not built yet, primitives issue (signoff/primitives.toml and its benches).
+     - ``make test`` runs ``signoff run signoff/primitives.toml`` after the tile's run. At 7860632 it ended in SIGNOFF PASS, with its five binding rows measured by the mirror_ratio and cap_bank benches, and took 38 s of user CPU time (Layout primitives, section Results).
    * - R8 Full form unbudgeted
      - All 15 corners with 40 samples and 15 pattern runs come to many CPU-hours, which no CI run can hold.
      - serious
@@ -144,3 +144,43 @@ The first review listed only the findings it judged serious and graded them no f
      - low
      - The note gives both counts.
      - Bit-cell benches, section Results, from the run at f4f6576.
+   * - G1 Odd widths crash
+     - A finger of 0.305 um, an odd multiple of 5 nm from 0.3 um up, passed the size checks and then stopped with an off-grid error, because the source strip started at the pin's centre, 152 nm up.
+     - not graded
+     - The strip starts at the pin's lower edge. The gallery holds array_p_w305.
+     - tests/test_primitives.py (test_ring_encloses_everything[array_p_w305] and the other gallery cases), and ``signoff run signoff/primitives.toml`` at 7860632.
+   * - G2 Odd ring widths crash
+     - A ring 305 nm wide was accepted and then stopped with an off-grid error, because its centre line falls on 2.5 nm.
+     - not graded
+     - A ring width must be a multiple of 10 nm.
+     - tests/test_primitives.py (test_ring_width_keeps_its_centre_line_on_the_grid at 305 and 310 nm).
+   * - G3 Unringed cells are open
+     - Every primitive drawn without a ring failed LU.a or LU.b and left its body untied in LVS, while B was labelled on the dummy-gate column.
+     - not graded
+     - Kept as designed. A primitive without a ring is placed inside a cell that ties it, and the note says so.
+     - Layout primitives, sections Primitives and Limits of the gallery. No test places an unringed primitive in a cell yet.
+   * - G4 Two pMOS rows, two wells
+     - A two-row pMOS pair without a ring drew a well per row, over 1 um apart, and LVS found six devices against three.
+     - not graded
+     - One NWell covers every pMOS row.
+     - tests/test_primitives.py (test_rows_of_pmos_share_one_well).
+   * - G5 Odd mirrors off centre
+     - A mirror with both an odd reference and an odd output count (1:1, 1:3, 1:5 with a reference of 1) put the output's centre up to 2 finger pitches off the reference's.
+     - not graded
+     - Such a mirror is refused, and a reference of 2 gives a centred one.
+     - tests/test_primitives.py (test_mirror_needs_one_even_count_to_share_a_centre, test_mirror_holds_its_ratio_and_centre).
+   * - G6 Sizes over the kit maximum
+     - Fingers of 12 um and lengths of 12 um were accepted and drawn, past the kit's 10 um maximum.
+     - not graded
+     - The variant check refuses a finger width or length over the kit's maximum.
+     - tests/test_primitives.py (test_sizes_over_the_kit_maximum_are_refused at 10 and just over).
+   * - G7 Ring tie outside the ring
+     - The Metal2 pad that joins the bulk column to the ring reached 0.1 um below the ring's outer edge.
+     - not graded
+     - The pad lies along the ring, 0.52 by 0.29 um, inside its Activ.
+     - tests/test_primitives.py (test_ring_encloses_everything, every gallery cell).
+   * - G8 Dummies on the bank's plates
+     - The switch island's end dummies continued bit 0's plate, and the two sides lie in separate rows, so a vertical gradient shifts the balancing code.
+     - not graded
+     - The bank now draws no dummies, and each bit's switch sits beside its capacitors. The gradient is left to the calibration, which takes it up with the rest of the offset.
+     - ``signoff run signoff/primitives.toml`` at 7860632 (rows bank_least_step and bank_dnl). The gradient was not measured.

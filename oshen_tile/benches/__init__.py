@@ -1,6 +1,8 @@
 import math
 import os
 import re
+import sys
+from pathlib import Path
 
 
 class BenchError(ValueError):
@@ -44,3 +46,25 @@ def read_values(text, prefix, names, optional=()):
     if missing:
         raise BenchError(f"the run printed no {', '.join(missing)}")
     return values
+
+
+def log_values(path, prefix, names, optional=()):
+    """read_values on a run log, with the log named in every failure."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"run log {path} is missing")
+    try:
+        return read_values(path.read_text(), prefix, names, optional)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def post(bench, figures, supply=True, digits=3):
+    """Print the figures that figures(folder, supply) gives for signoff's run folder, or exit with the reason."""
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        level = float(environment("SIGNOFF_VDD")) if supply else None
+        for name, value in figures(folder, level).items():
+            print(f"{name} = {value:.{digits}f}")
+    except (BenchError, ValueError) as error:
+        sys.exit(f"{bench}: {error}")

@@ -1,9 +1,8 @@
 import math
-import sys
 from bisect import bisect_right
 from pathlib import Path
 
-from oshen_tile.benches import BenchError, environment
+from oshen_tile.benches import BenchError, post
 
 MODES = ("hold", "row", "column_bl0", "column_bl1")
 
@@ -126,13 +125,7 @@ def figures(folder, supply):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        supply = float(environment("SIGNOFF_VDD"))
-        for name, value in figures(folder, supply).items():
-            print(f"{name} = {value:.3f}")
-    except (BenchError, ValueError) as error:
-        sys.exit(f"butterfly: {error}")
+    post("butterfly", figures)
 
 
 if __name__ == "__main__":

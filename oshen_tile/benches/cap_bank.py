@@ -1,7 +1,4 @@
-import sys
-from pathlib import Path
-
-from oshen_tile.benches import BenchError, environment, read_values
+from oshen_tile.benches import BenchError, log_values, post
 
 CODES = 16
 NAMES = tuple(f"{side}_{code}" for code in range(CODES) for side in ("na", "nb"))
@@ -10,13 +7,7 @@ NAMES = tuple(f"{side}_{code}" for code in range(CODES) for side in ("na", "nb")
 # RUN LOG
 def read_log(path):
     """C(NA) and C(NB) in farads at each code, as two lists indexed by code."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"run log {path} is missing")
-    try:
-        raw = read_values(path.read_text(), "bank", NAMES)
-    except BenchError as error:
-        raise BenchError(f"{path}: {error}") from None
+    raw = log_values(path, "bank", NAMES)
     na = [raw[f"na_{code}"] for code in range(CODES)]
     nb = [raw[f"nb_{code}"] for code in range(CODES)]
     bad = [f"{side}_{code}" for side, values in (("na", na), ("nb", nb))
@@ -64,12 +55,7 @@ def figures(log):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        for name, value in figures(folder / "run.log").items():
-            print(f"{name} = {value:.4f}")
-    except (BenchError, ValueError) as error:
-        sys.exit(f"cap_bank: {error}")
+    post("cap_bank", lambda folder, _: figures(folder / "run.log"), supply=False, digits=4)
 
 
 if __name__ == "__main__":

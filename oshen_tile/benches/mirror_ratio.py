@@ -1,7 +1,4 @@
-import sys
-from pathlib import Path
-
-from oshen_tile.benches import BenchError, environment, read_values
+from oshen_tile.benches import BenchError, log_values, post
 
 RATIO = 4
 HELD = 1e-4
@@ -12,13 +9,7 @@ NAMES = tuple(f"{name}{point}" for point in POINTS for name in ("v_in", "i_in", 
 # RUN LOG
 def read_log(path):
     """The mirror lines of one run: V(IN), both currents and V(OUT), at OUT = V(IN) and at OUT = VDD / 2."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"run log {path} is missing")
-    try:
-        return read_values(path.read_text(), "mirror", NAMES)
-    except BenchError as error:
-        raise BenchError(f"{path}: {error}") from None
+    return log_values(path, "mirror", NAMES)
 
 
 # RATIO
@@ -47,13 +38,7 @@ def figures(log, supply):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        supply = float(environment("SIGNOFF_VDD"))
-        for name, value in figures(folder / "run.log", supply).items():
-            print(f"{name} = {value:.4f}")
-    except (BenchError, ValueError) as error:
-        sys.exit(f"mirror_ratio: {error}")
+    post("mirror_ratio", lambda folder, supply: figures(folder / "run.log", supply), digits=4)
 
 
 if __name__ == "__main__":

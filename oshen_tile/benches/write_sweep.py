@@ -1,7 +1,4 @@
-import sys
-from pathlib import Path
-
-from oshen_tile.benches import BenchError, environment, read_values
+from oshen_tile.benches import BenchError, log_values, post
 
 TOP = 1.5
 NAMES = ("pulse", "trip", "wm1_qpulse", "wm1_level", "wm1_at_supply", "wm0_qpulse", "wm0_level", "wm0_at_supply")
@@ -10,13 +7,7 @@ NAMES = ("pulse", "trip", "wm1_qpulse", "wm1_level", "wm1_at_supply", "wm0_qpuls
 # RUN LOG
 def read_log(path):
     """The raw write lines of one run: pulse, trip, and each margin's level and Q at the pulse's end."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"run log {path} is missing")
-    try:
-        return read_values(path.read_text(), "write", NAMES, optional=("wm1_level", "wm0_level"))
-    except BenchError as error:
-        raise BenchError(f"{path}: {error}") from None
+    return log_values(path, "write", NAMES, optional=("wm1_level", "wm0_level"))
 
 
 # MARGINS
@@ -61,13 +52,7 @@ def figures(log, supply):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        supply = float(environment("SIGNOFF_VDD"))
-        for name, value in figures(folder / "run.log", supply).items():
-            print(f"{name} = {value:.3f}")
-    except (BenchError, ValueError) as error:
-        sys.exit(f"write_sweep: {error}")
+    post("write_sweep", lambda folder, supply: figures(folder / "run.log", supply))
 
 
 if __name__ == "__main__":

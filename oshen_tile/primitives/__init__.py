@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from oshen_tile.primitives import rings
 from oshen_tile.primitives.rows import PrimitiveError, RowDrawing
@@ -39,7 +39,6 @@ class Primitive:
     rows: list                          # (islands of (variant, fingers), contact track order, gate track order)
     ring: bool = True
     clearance: int = 300
-    notes: dict = field(default_factory=dict)
 
     def variants(self):
         return list({variant.name: variant for islands, _, _ in self.rows for variant, _ in islands}.values())
