@@ -9,7 +9,7 @@ iin vdd in_sense 10u
 vin_sense in_sense in 0
 
 * OUTPUT
-* OUT follows V(IN) while vfollow is 1 and sits at vfixed while vfollow is 0.
+* OUT sits at V(IN) + vfixed while vfollow is 1 and at vfixed while vfollow is 0.
 vfollow follow 0 1
 vfixed fixed 0 0
 bout out_force 0 v = v(in) * v(follow) + v(fixed)
@@ -28,6 +28,33 @@ echo "mirror v_in = $&vin"
 echo "mirror i_in = $&iin"
 echo "mirror i_out = $&iout"
 echo "mirror v_out = $&vout"
+destroy all
+
+* OUT 0.1 V ABOVE AND BELOW V(IN)
+* A fault between IN and OUT, such as an output gate on OUT or a short, still gives the right ratio with OUT
+* at V(IN), so the post script also takes the output's slope across these two points.
+alter vfixed dc=0.1
+op
+let vin = v(in)
+let iin = i(vin_sense)
+let iout = i(vout_sense)
+let vout = v(out)
+echo "mirror v_in_above = $&vin"
+echo "mirror i_in_above = $&iin"
+echo "mirror i_out_above = $&iout"
+echo "mirror v_out_above = $&vout"
+destroy all
+
+alter vfixed dc=-0.1
+op
+let vin = v(in)
+let iin = i(vin_sense)
+let iout = i(vout_sense)
+let vout = v(out)
+echo "mirror v_in_below = $&vin"
+echo "mirror i_in_below = $&iin"
+echo "mirror i_out_below = $&iout"
+echo "mirror v_out_below = $&vout"
 destroy all
 
 * OUT AT VDD / 2

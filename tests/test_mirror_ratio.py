@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from oshen_tile.benches import BenchError, mirror_ratio
-from oshen_tile.benches.mirror_ratio import HELD, check_held, ratio_error, read_log
+from oshen_tile.benches.mirror_ratio import HELD, OFFSET, check_held, output_slope, ratio_error, read_log
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "mirror_ratio" / "tt_run.txt"
@@ -26,6 +27,8 @@ def test_log_reads_back():
     raw = read_log(CASE)
     assert raw == pytest.approx({
         "v_in": 0.424085, "i_in": 1e-5, "i_out": 3.99999e-5, "v_out": 0.424085,
+        "v_in_above": 0.424085, "i_in_above": 1e-5, "i_out_above": 4.14088e-5, "v_out_above": 0.524085,
+        "v_in_below": 0.424085, "i_in_below": 1e-5, "i_out_below": 3.84446e-5, "v_out_below": 0.324085,
         "v_in_half": 0.424085, "i_in_half": 1e-5, "i_out_half": 3.96402e-5, "v_out_half": 0.4,
     })
 
@@ -40,6 +43,12 @@ def test_missing_log_raises(tmp_path):
     [
         ("mirror i_out_half = 3.96402E-05\n", "", "no i_out_half"),
         ("mirror v_in = 0.424085\n", "", "no v_in"),
+        ("mirror i_out_above = 4.14088E-05\n", "", "no i_out_above"),
+        ("mirror v_out_below = 0.324085\n", "", "no v_out_below"),
+        ("mirror i_out_below = 3.84446E-05", "mirror i_out_below = 3.84446E-05 A", "unreadable"),
+        ("mirror i_out_above = 4.14088E-05", "mirror i_out_above = inf", "not finite"),
+        ("mirror v_in_above = 0.424085", "mirror v_in_above = 0.424085\nmirror v_in_above = 0.424085",
+         "printed twice"),
         ("mirror i_out = 3.99999E-05", "mirror i_out = 3.99999E-O5", "unreadable"),
         ("mirror i_out = 3.99999E-05", "mirror i_out = ", "unreadable"),
         ("mirror i_out = 3.99999E-05", "mirror i_out = none", "unreadable"),
@@ -70,6 +79,43 @@ def test_least_reference_current_gives_a_ratio():
     assert ratio_error(1e-15, 4e-15) == pytest.approx(0.0)
 
 
+# OUTPUT SLOPE
+
+def test_output_slope_in_percent_per_volt():
+    # 0.4 uA over 0.2 V on 40 uA
+    assert output_slope(40.2e-6, 39.8e-6, 40e-6) == pytest.approx(5.0)
+
+
+def test_falling_output_gives_a_negative_slope():
+    assert output_slope(39.8e-6, 40.2e-6, 40e-6) == pytest.approx(-5.0)
+
+
+def test_flat_output_gives_no_slope():
+    assert output_slope(40e-6, 40e-6, 40e-6) == 0.0
+
+
+@pytest.mark.parametrize("i_out", [0.0, -4e-5])
+def test_output_without_current_raises(i_out):
+    with pytest.raises(BenchError, match="no slope"):
+        output_slope(4.1e-5, 3.9e-5, i_out)
+
+
+def test_least_output_current_gives_a_slope():
+    assert output_slope(1.1e-15, 0.9e-15, 1e-15) == pytest.approx(100.0)
+
+
+def test_slope_moves_while_the_ratio_holds(tmp_path):
+    path = log(tmp_path, "mirror i_out_above = 4.14088E-05", "mirror i_out_above = 4.4E-05")
+    found = mirror_ratio.figures(path, VDD)
+    assert found["output_slope_pct_v"] == pytest.approx(100 * (4.4e-5 - 3.84446e-5) / (0.2 * 3.99999e-5))
+    assert found["ratio_error_pct"] == pytest.approx(-0.00025)
+
+
+def test_output_without_current_at_the_reference_level_fails_the_run(tmp_path):
+    with pytest.raises(BenchError, match="no slope"):
+        mirror_ratio.figures(log(tmp_path, "mirror i_out = 3.99999E-05", "mirror i_out = 0"), VDD)
+
+
 # HELD OUTPUT
 
 @pytest.mark.parametrize("v_out", [0.4 + HELD * 0.99, 0.4 - HELD * 0.99])
@@ -81,6 +127,39 @@ def test_output_within_its_tolerance_passes(v_out):
 def test_output_just_off_its_level_raises(v_out):
     with pytest.raises(BenchError, match="VDD / 2"):
         check_held("_half", v_out, 0.4)
+
+
+@pytest.mark.parametrize("point, target", [("_above", 0.5), ("_below", 0.3)])
+@pytest.mark.parametrize("margin", [0.99, -0.99])
+def test_output_within_its_tolerance_of_an_offset_passes(point, target, margin):
+    check_held(point, target + margin * HELD, target)
+
+
+@pytest.mark.parametrize("point, label", [("_above", "V\\(IN\\) \\+ 0.1 V"), ("_below", "V\\(IN\\) - 0.1 V")])
+@pytest.mark.parametrize("margin", [1.01, -1.01])
+def test_output_just_off_an_offset_raises(point, label, margin):
+    with pytest.raises(BenchError, match=label):
+        check_held(point, 0.4 + margin * HELD, 0.4)
+
+
+@pytest.mark.parametrize("old, new, label", [
+    ("mirror v_out_above = 0.524085", "mirror v_out_above = 0.424085", "V\\(IN\\) \\+ 0.1 V"),
+    ("mirror v_out_below = 0.324085", "mirror v_out_below = 0.424085", "V\\(IN\\) - 0.1 V"),
+    ("mirror v_out_above = 0.524085", "mirror v_out_above = 0.324085", "V\\(IN\\) \\+ 0.1 V"),
+    ("mirror v_out_below = 0.324085", "mirror v_out_below = 0.524085", "V\\(IN\\) - 0.1 V"),
+    # the target follows V(IN) of its own point
+    ("mirror v_in_above = 0.424085", "mirror v_in_above = 0.4", "V\\(IN\\) \\+ 0.1 V"),
+    ("mirror v_in_below = 0.424085", "mirror v_in_below = 0.45", "V\\(IN\\) - 0.1 V"),
+])
+def test_output_off_an_offset_fails_the_run(tmp_path, old, new, label):
+    with pytest.raises(BenchError, match=label):
+        mirror_ratio.figures(log(tmp_path, old, new), VDD)
+
+
+def test_deck_takes_the_offsets_of_the_post_script():
+    deck = (ROOT / "benches" / "mirror_ratio.sp").read_text()
+    levels = [float(level) for level in re.findall(r"^alter vfixed dc=([-+.\d]+)$", deck, re.M)]
+    assert levels == [OFFSET, -OFFSET]
 
 
 def test_output_that_did_not_follow_the_reference_fails_the_run(tmp_path):
@@ -96,8 +175,9 @@ def test_output_off_half_supply_fails_the_run(tmp_path):
 def test_figures_from_a_run():
     found = mirror_ratio.figures(CASE, VDD)
     assert found == pytest.approx({
-        "ratio_error_pct": -0.00025, "ratio_error_half_pct": -0.8995, "vgs_mv": 424.085, "i_out_ua": 39.9999,
-    })
+        "ratio_error_pct": -0.00025, "ratio_error_half_pct": -0.8995, "output_slope_pct_v": 37.0526,
+        "vgs_mv": 424.085, "i_out_ua": 39.9999,
+    }, rel=1e-5)
 
 
 # POST SCRIPT
@@ -114,8 +194,9 @@ def test_post_prints_every_figure(tmp_path):
     result = post(SIGNOFF_DIR=tmp_path, SIGNOFF_VDD=VDD)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"ratio_error_pct", "ratio_error_half_pct", "vgs_mv", "i_out_ua"}
+    assert set(printed) == {"ratio_error_pct", "ratio_error_half_pct", "output_slope_pct_v", "vgs_mv", "i_out_ua"}
     assert float(printed["ratio_error_half_pct"]) == pytest.approx(-0.8995)
+    assert float(printed["output_slope_pct_v"]) == pytest.approx(37.0526)
 
 
 def test_post_fails_without_a_supply(tmp_path):
@@ -134,4 +215,24 @@ def test_post_fails_on_a_garbled_log(tmp_path):
     log(tmp_path, "mirror i_out_half = 3.96402E-05", "mirror i_out_half = 3.96402E-O5")
     result = post(SIGNOFF_DIR=tmp_path, SIGNOFF_VDD=VDD)
     assert result.returncode != 0 and "unreadable" in result.stderr
+    assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize("old, new", [
+    ("mirror v_out = 0.424085", "mirror v_out = 0.4"),
+    ("mirror v_out_above = 0.524085", "mirror v_out_above = 0.5"),
+    ("mirror v_out_below = 0.324085", "mirror v_out_below = 0.35"),
+    ("mirror v_out_half = 0.4", "mirror v_out_half = 0.41"),
+])
+def test_post_fails_when_out_was_not_held(tmp_path, old, new):
+    log(tmp_path, old, new)
+    result = post(SIGNOFF_DIR=tmp_path, SIGNOFF_VDD=VDD)
+    assert result.returncode != 0 and "OUT sat at" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_post_fails_on_a_missing_offset_point(tmp_path):
+    log(tmp_path, "mirror i_out_below = 3.84446E-05\n", "")
+    result = post(SIGNOFF_DIR=tmp_path, SIGNOFF_VDD=VDD)
+    assert result.returncode != 0 and "no i_out_below" in result.stderr
     assert "=" not in result.stdout

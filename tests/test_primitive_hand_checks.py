@@ -58,7 +58,7 @@ def bank_run(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("cap_bank")
     figures, _ = run_bench("cap_bank", "tt", 0, netlist("capbank_4b"), folder)
-    return figures, cap_bank.read_log(folder / "ngspice.log")
+    return figures, cap_bank.read_log(folder / "ngspice.log")[""]
 
 
 def test_latch_nodes_hold_only_unit_gates():
@@ -139,18 +139,22 @@ def output_finger(text):
     raise AssertionError("the mirror has no output finger with its drain on OUT")
 
 
-def test_half_supply_error_against_gds_over_id(tmp_path):
-    # At tt V(IN) sits near 0.42 V, above VDD / 2, so OUT at VDD / 2 has less VDS than the reference and
-    # the error is negative. gds and Id are the output finger's own at OUT = VDD / 2.
+@pytest.fixture(scope="module")
+def mirror_run(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("mirror_ratio")
+    figures, _ = run_bench("mirror_ratio", "tt", 0, netlist("mirror_n_1to4"), folder)
+    return figures, mirror_ratio.read_log(folder / "ngspice.log")
+
+
+def finger_point(folder, i_in, v_out):
+    """gds and Id of the output finger, and V(IN), with i_in into IN and OUT held at v_out."""
     text = netlist("mirror_n_1to4")
-    figures, _ = run_bench("mirror_ratio", "tt", 0, text, tmp_path / "bench")
-    raw = mirror_ratio.read_log(tmp_path / "bench" / "ngspice.log")
     finger = f"@n.xmirror.{output_finger(text)}.nsg13_lv_nmos"
     deck = "\n".join(header("* operating point of mirror_n_1to4", "tt", 0) + [text, f"""
 xmirror in out 0 0 mirror_n_1to4
-iin 0 in {raw["i_in"]}
-vout out 0 {VDD / 2}
+iin 0 in {i_in}
+vout out 0 {v_out}
 .control
 op
 let gds = {finger}[gds]
@@ -162,8 +166,15 @@ echo "RESULT vin = $&vin"
 .endc
 .end
 """])
-    log, _ = simulate(tmp_path / "op", "op.sp", deck)
-    point = read_results(log, ("gds", "ids", "vin"))
+    log, _ = simulate(folder, "op.sp", deck)
+    return read_results(log, ("gds", "ids", "vin"))
+
+
+def test_half_supply_error_against_gds_over_id(mirror_run, tmp_path):
+    # At tt V(IN) sits near 0.42 V, above VDD / 2, so OUT at VDD / 2 has less VDS than the reference and
+    # the error is negative. gds and Id are the output finger's own at OUT = VDD / 2.
+    figures, raw = mirror_run
+    point = finger_point(tmp_path, raw["i_in"], VDD / 2)
     assert 1e6 * point["ids"] == pytest.approx(1e6 * raw["i_out_half"] / 8, rel=1e-3)
     assert point["vin"] == pytest.approx(1e-3 * figures["vgs_mv"], abs=1e-5)
 
@@ -171,3 +182,11 @@ echo "RESULT vin = $&vin"
     assert expected < 0 and figures["ratio_error_half_pct"] < 0
     assert figures["ratio_error_half_pct"] == pytest.approx(expected, rel=0.1)
     assert figures["ratio_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_output_slope_against_gds_over_id(mirror_run, tmp_path):
+    # The bench's slope is a difference over 0.2 V; gds / Id is the output finger's own at OUT = V(IN).
+    figures, raw = mirror_run
+    point = finger_point(tmp_path, raw["i_in"], raw["v_in"])
+    assert 1e6 * point["ids"] == pytest.approx(1e6 * raw["i_out"] / 8, rel=1e-3)
+    assert figures["output_slope_pct_v"] == pytest.approx(100 * point["gds"] / point["ids"], rel=0.02)

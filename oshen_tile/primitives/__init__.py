@@ -39,6 +39,7 @@ class Primitive:
     rows: list                          # (islands of (variant, fingers), contact track order, gate track order)
     ring: bool = True
     clearance: int = 300
+    columns: tuple = ()                 # nets whose columns come nearest the rows, in order
 
     def variants(self):
         return list({variant.name: variant for islands, _, _ in self.rows for variant, _ in islands}.values())
@@ -58,7 +59,7 @@ class Primitive:
         rows = RowDrawing(self.name, templates, self.kind, self.bulk)
         for islands, above, below in self.rows:
             rows.add_row(islands, above, below)
-        columns = rows.finish(self.ports)
+        columns = rows.finish(self.ports, self.columns)
         if self.ring:
             ring = rings.ring(RING_KINDS[self.kind], self.bulk, rows.bounds, clearance=self.clearance)
             rings.draw(rows.drawing, ring)

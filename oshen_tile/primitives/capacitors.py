@@ -35,4 +35,6 @@ def capacitor_bank(name, bits=4, unit=(0.5, 0.26), switch=(0.3, 0.13), split=Tru
 
     controls = [f"{control}{bit}" for _, _, control in sides for bit in range(bits)]
     ports = [node for _, node, _ in sides] + controls + [GROUND]
-    return Primitive(name, "nmos", ports, GROUND, rows, ring=ring)
+    # Each side's net takes the column beside its twin's, so both sides' tracks run alike to the columns
+    pairs = [node for _, node, _ in sides] + [f"{control}{bit}" for bit in range(bits) for _, _, control in sides]
+    return Primitive(name, "nmos", ports, GROUND, rows, ring=ring, columns=tuple(pairs))

@@ -188,8 +188,8 @@ class RowDrawing:
                 return
         self.tracks[net].append((y, x, x))
 
-    def finish(self, ports, ring=None):
-        """Draw the tracks and the Metal3 columns, label the ports, and return each net's column x."""
+    def finish(self, ports, first=()):
+        """Draw the tracks and the Metal3 columns, nearest first the nets of first, and return each net's column x."""
         # One well over every pMOS row, since rows drawn apart would leave wells that no tie joins
         if self.wells:
             self.drawing.rect("NWell", min(box[0] for box in self.wells), min(box[1] for box in self.wells),
@@ -201,7 +201,7 @@ class RowDrawing:
         left = min(first for tracks in self.tracks.values() for _, first, _ in tracks) - VIA_PAD
         # A net inside one row that no port names is joined by its own track alone, to keep its load small
         local = [net for net, tracks in self.tracks.items() if net not in ports and len(tracks) == 1]
-        joined = [net for net in nets if net not in local]
+        joined = [net for net in first if net in nets] + [net for net in nets if net not in local and net not in first]
         columns = {net: left - COLUMN_SPACE - index * TRACK_PITCH for index, net in enumerate(joined)}
         for net in local:
             (y, first, last), = self.tracks[net]
