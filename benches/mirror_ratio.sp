@@ -18,6 +18,11 @@ vout_sense out_force out 0
 .csparam supply={vdd}
 
 .control
+* RATIO AND SENSE
+* sense gives the side of V(IN) on which OUT has the larger drain-source voltage
+echo "mirror ratio = 4"
+echo "mirror sense = 1"
+
 * OUT AT V(IN)
 op
 let vin = v(in)
@@ -39,10 +44,10 @@ let vin = v(in)
 let iin = i(vin_sense)
 let iout = i(vout_sense)
 let vout = v(out)
-echo "mirror v_in_above = $&vin"
-echo "mirror i_in_above = $&iin"
-echo "mirror i_out_above = $&iout"
-echo "mirror v_out_above = $&vout"
+echo "mirror v_in_more = $&vin"
+echo "mirror i_in_more = $&iin"
+echo "mirror i_out_more = $&iout"
+echo "mirror v_out_more = $&vout"
 destroy all
 
 alter vfixed dc=-0.1
@@ -51,10 +56,10 @@ let vin = v(in)
 let iin = i(vin_sense)
 let iout = i(vout_sense)
 let vout = v(out)
-echo "mirror v_in_below = $&vin"
-echo "mirror i_in_below = $&iin"
-echo "mirror i_out_below = $&iout"
-echo "mirror v_out_below = $&vout"
+echo "mirror v_in_less = $&vin"
+echo "mirror i_in_less = $&iin"
+echo "mirror i_out_less = $&iout"
+echo "mirror v_out_less = $&vout"
 destroy all
 
 * OUT AT VDD / 2

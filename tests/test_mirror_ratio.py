@@ -26,9 +26,10 @@ def log(tmp_path, old="", new=""):
 def test_log_reads_back():
     raw = read_log(CASE)
     assert raw == pytest.approx({
+        "ratio": 4.0, "sense": 1.0,
         "v_in": 0.424085, "i_in": 1e-5, "i_out": 3.99999e-5, "v_out": 0.424085,
-        "v_in_above": 0.424085, "i_in_above": 1e-5, "i_out_above": 4.14088e-5, "v_out_above": 0.524085,
-        "v_in_below": 0.424085, "i_in_below": 1e-5, "i_out_below": 3.84446e-5, "v_out_below": 0.324085,
+        "v_in_more": 0.424085, "i_in_more": 1e-5, "i_out_more": 4.14088e-5, "v_out_more": 0.524085,
+        "v_in_less": 0.424085, "i_in_less": 1e-5, "i_out_less": 3.84446e-5, "v_out_less": 0.324085,
         "v_in_half": 0.424085, "i_in_half": 1e-5, "i_out_half": 3.96402e-5, "v_out_half": 0.4,
     })
 
@@ -43,11 +44,11 @@ def test_missing_log_raises(tmp_path):
     [
         ("mirror i_out_half = 3.96402E-05\n", "", "no i_out_half"),
         ("mirror v_in = 0.424085\n", "", "no v_in"),
-        ("mirror i_out_above = 4.14088E-05\n", "", "no i_out_above"),
-        ("mirror v_out_below = 0.324085\n", "", "no v_out_below"),
-        ("mirror i_out_below = 3.84446E-05", "mirror i_out_below = 3.84446E-05 A", "unreadable"),
-        ("mirror i_out_above = 4.14088E-05", "mirror i_out_above = inf", "not finite"),
-        ("mirror v_in_above = 0.424085", "mirror v_in_above = 0.424085\nmirror v_in_above = 0.424085",
+        ("mirror i_out_more = 4.14088E-05\n", "", "no i_out_more"),
+        ("mirror v_out_less = 0.324085\n", "", "no v_out_less"),
+        ("mirror i_out_less = 3.84446E-05", "mirror i_out_less = 3.84446E-05 A", "unreadable"),
+        ("mirror i_out_more = 4.14088E-05", "mirror i_out_more = inf", "not finite"),
+        ("mirror v_in_more = 0.424085", "mirror v_in_more = 0.424085\nmirror v_in_more = 0.424085",
          "printed twice"),
         ("mirror i_out = 3.99999E-05", "mirror i_out = 3.99999E-O5", "unreadable"),
         ("mirror i_out = 3.99999E-05", "mirror i_out = ", "unreadable"),
@@ -66,17 +67,53 @@ def test_garbled_log_raises(tmp_path, old, new, message):
 
 @pytest.mark.parametrize("i_out, expected", [(4e-5, 0.0), (4.1e-5, 2.5), (3.9e-5, -2.5)])
 def test_ratio_error_in_percent(i_out, expected):
-    assert ratio_error(1e-5, i_out) == pytest.approx(expected)
+    assert ratio_error(1e-5, i_out, 4) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("i_in", [0.0, -1e-5])
 def test_reference_without_current_raises(i_in):
     with pytest.raises(BenchError, match="no ratio"):
-        ratio_error(i_in, 4e-5)
+        ratio_error(i_in, 4e-5, 4)
 
 
 def test_least_reference_current_gives_a_ratio():
-    assert ratio_error(1e-15, 4e-15) == pytest.approx(0.0)
+    assert ratio_error(1e-15, 4e-15, 4) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("ratio, expected", [(2, 0.0), (1, 100.0)])
+def test_ratio_error_follows_the_deck_ratio(ratio, expected):
+    assert ratio_error(1e-5, 2e-5, ratio) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("mirror ratio = 4", "mirror ratio = 0", "no whole number"),
+    ("mirror ratio = 4", "mirror ratio = 4.5", "no whole number"),
+    ("mirror ratio = 4\n", "", "no ratio"),
+    ("mirror sense = 1", "mirror sense = 0", "not 1 or -1"),
+    ("mirror sense = 1", "mirror sense = 2", "not 1 or -1"),
+    ("mirror sense = 1\n", "", "no sense"),
+])
+def test_bad_ratio_or_sense_fails(tmp_path, old, new, message):
+    with pytest.raises(BenchError, match=message):
+        read_log(log(tmp_path, old, new))
+
+
+# PMOS MIRROR
+PMOS = ROOT / "tests" / "cases" / "mirror_ratio" / "tt_run_pmos.txt"
+
+
+def test_pmos_run_holds_out_on_its_own_sense():
+    found = mirror_ratio.figures(PMOS, VDD)
+    assert found["ratio_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["output_slope_pct_v"] == pytest.approx(100 * (2.01937e-5 - 1.97628e-5) / (0.2 * 2e-5))
+    assert found["vgs_mv"] == pytest.approx(1e3 * (VDD - 0.204207))
+
+
+def test_pmos_run_read_with_the_wrong_sense_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(PMOS.read_text().replace("mirror sense = -1", "mirror sense = 1"))
+    with pytest.raises(BenchError, match="OUT sat at"):
+        mirror_ratio.figures(path, VDD)
 
 
 # OUTPUT SLOPE
@@ -105,7 +142,7 @@ def test_least_output_current_gives_a_slope():
 
 
 def test_slope_moves_while_the_ratio_holds(tmp_path):
-    path = log(tmp_path, "mirror i_out_above = 4.14088E-05", "mirror i_out_above = 4.4E-05")
+    path = log(tmp_path, "mirror i_out_more = 4.14088E-05", "mirror i_out_more = 4.4E-05")
     found = mirror_ratio.figures(path, VDD)
     assert found["output_slope_pct_v"] == pytest.approx(100 * (4.4e-5 - 3.84446e-5) / (0.2 * 3.99999e-5))
     assert found["ratio_error_pct"] == pytest.approx(-0.00025)
@@ -129,13 +166,13 @@ def test_output_just_off_its_level_raises(v_out):
         check_held("_half", v_out, 0.4)
 
 
-@pytest.mark.parametrize("point, target", [("_above", 0.5), ("_below", 0.3)])
+@pytest.mark.parametrize("point, target", [("_more", 0.5), ("_less", 0.3)])
 @pytest.mark.parametrize("margin", [0.99, -0.99])
 def test_output_within_its_tolerance_of_an_offset_passes(point, target, margin):
     check_held(point, target + margin * HELD, target)
 
 
-@pytest.mark.parametrize("point, label", [("_above", "V\\(IN\\) \\+ 0.1 V"), ("_below", "V\\(IN\\) - 0.1 V")])
+@pytest.mark.parametrize("point, label", [("_more", "0.1 V more drain-source voltage"), ("_less", "0.1 V less drain-source voltage")])
 @pytest.mark.parametrize("margin", [1.01, -1.01])
 def test_output_just_off_an_offset_raises(point, label, margin):
     with pytest.raises(BenchError, match=label):
@@ -143,13 +180,13 @@ def test_output_just_off_an_offset_raises(point, label, margin):
 
 
 @pytest.mark.parametrize("old, new, label", [
-    ("mirror v_out_above = 0.524085", "mirror v_out_above = 0.424085", "V\\(IN\\) \\+ 0.1 V"),
-    ("mirror v_out_below = 0.324085", "mirror v_out_below = 0.424085", "V\\(IN\\) - 0.1 V"),
-    ("mirror v_out_above = 0.524085", "mirror v_out_above = 0.324085", "V\\(IN\\) \\+ 0.1 V"),
-    ("mirror v_out_below = 0.324085", "mirror v_out_below = 0.524085", "V\\(IN\\) - 0.1 V"),
+    ("mirror v_out_more = 0.524085", "mirror v_out_more = 0.424085", "0.1 V more drain-source voltage"),
+    ("mirror v_out_less = 0.324085", "mirror v_out_less = 0.424085", "0.1 V less drain-source voltage"),
+    ("mirror v_out_more = 0.524085", "mirror v_out_more = 0.324085", "0.1 V more drain-source voltage"),
+    ("mirror v_out_less = 0.324085", "mirror v_out_less = 0.524085", "0.1 V less drain-source voltage"),
     # the target follows V(IN) of its own point
-    ("mirror v_in_above = 0.424085", "mirror v_in_above = 0.4", "V\\(IN\\) \\+ 0.1 V"),
-    ("mirror v_in_below = 0.424085", "mirror v_in_below = 0.45", "V\\(IN\\) - 0.1 V"),
+    ("mirror v_in_more = 0.424085", "mirror v_in_more = 0.4", "0.1 V more drain-source voltage"),
+    ("mirror v_in_less = 0.424085", "mirror v_in_less = 0.45", "0.1 V less drain-source voltage"),
 ])
 def test_output_off_an_offset_fails_the_run(tmp_path, old, new, label):
     with pytest.raises(BenchError, match=label):
@@ -220,8 +257,8 @@ def test_post_fails_on_a_garbled_log(tmp_path):
 
 @pytest.mark.parametrize("old, new", [
     ("mirror v_out = 0.424085", "mirror v_out = 0.4"),
-    ("mirror v_out_above = 0.524085", "mirror v_out_above = 0.5"),
-    ("mirror v_out_below = 0.324085", "mirror v_out_below = 0.35"),
+    ("mirror v_out_more = 0.524085", "mirror v_out_more = 0.5"),
+    ("mirror v_out_less = 0.324085", "mirror v_out_less = 0.35"),
     ("mirror v_out_half = 0.4", "mirror v_out_half = 0.41"),
 ])
 def test_post_fails_when_out_was_not_held(tmp_path, old, new):
@@ -232,7 +269,7 @@ def test_post_fails_when_out_was_not_held(tmp_path, old, new):
 
 
 def test_post_fails_on_a_missing_offset_point(tmp_path):
-    log(tmp_path, "mirror i_out_below = 3.84446E-05\n", "")
+    log(tmp_path, "mirror i_out_less = 3.84446E-05\n", "")
     result = post(SIGNOFF_DIR=tmp_path, SIGNOFF_VDD=VDD)
-    assert result.returncode != 0 and "no i_out_below" in result.stderr
+    assert result.returncode != 0 and "no i_out_less" in result.stderr
     assert "=" not in result.stdout

@@ -146,7 +146,7 @@ def run_bench(bench, corner, sample, netlist, folder):
             return butterfly.figures(folder, VDD), cpu
         if bench == "write_sweep":
             return write_sweep.figures(folder / "ngspice.log", VDD), cpu
-        if bench == "mirror_ratio":
+        if bench in ("mirror_ratio", "mirror_ratio_p"):
             return mirror_ratio.figures(folder / "ngspice.log", VDD), cpu
         if bench == "pair_offset":
             return pair_offset.figures(folder / "ngspice.log", VDD), cpu
