@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -184,3 +184,43 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - The bank now draws no dummies, and each bit's switch sits beside its capacitors. The gradient is left to the calibration, which takes it up with the rest of the offset.
      - ``signoff run signoff/primitives.toml`` at 7860632 (rows bank_least_step and bank_dnl). The gradient was not measured.
+   * - V1 Mirror blind between IN and OUT
+     - With OUT forced to V(IN), an output gate on OUT, every output diode-connected, or IN shorted to OUT through 1 Ohm all gave a ratio error of 0 at every corner, and their 16-sample band matched the good cell.
+     - high
+     - The mirror benches also hold OUT 0.1 V to either side of V(IN) and bind the output slope to 0 to 60 %/V. The good nMOS mirror gives 37.1 %/V; the three faults gave 165, 1063 and 1.3e7 %/V at tt on the schematic.
+     - Rows mirror_output_slope and mirror_p_output_slope in ``signoff run signoff/primitives.toml`` at 4eb4d5b (Layout primitives, section Results). tests/test_mirror_ratio.py, and tests/test_primitive_hand_checks.py (the slope against gds/Id within 2%).
+   * - V2 Bank blind to a one-sided bank
+     - With NB's switches gated on VSS, or one extra unit always on NA, every binding row passed, since the steps were judged only against their own mean. The extracted bank itself sat 0.58 LSB off centre.
+     - high
+     - cap_centre_lsb, the imbalance midway between codes 7 and 8 in steps, is bound to within 0.25 LSB at every corner and at mean +- 3 sigma. Each bank net's column lies beside its twin's, which brought the centre to -0.05 LSB. The one-sided bank gave 7.5 LSB and the extra unit 0.74 LSB on the schematic.
+     - Rows bank_centre and bank_centre_mismatch at 4eb4d5b. tests/test_cap_bank.py.
+   * - V3 Bank step moves with the latch
+     - The bench takes small-signal capacitance with the nodes at VDD. With the nodes at 0.4 V the step at tt fell from 1.35 to 0.80 fF, over a fall from 0.8 to 0.4 V it was 1.18 fF, and the off plates float at a level that leakage sets (0.154, 0.419 and 0.002 V at tt, ss_cold and ff_hot), which at ff_hot climbs to 0.21 V over 100 reads.
+     - high
+     - Kept as stated in Layout primitives, section Limits of the gallery. The trim step in mV is measured on the latch by the sense amplifier's sense_trim bench, which must bracket the idle and cycled plate levels or give the off plates a defined level.
+     - Not built yet, sense amplifier issue.
+   * - V4 Switch resistance unseen
+     - A 5 kOhm resistance in series with bit 3's switch passed every row at 100 MHz, and the deck's comment put the on switch's pole near 10 GHz, where the step is in fact 7% lower at 2 GHz and 32% lower at 5 GHz at tt.
+     - medium
+     - The bench also reads the bank at 2 GHz and binds its least step there to at least 0.5 LSB. The 5 kOhm case gave -2.22 LSB there on the schematic.
+     - Row bank_least_step_fast at 4eb4d5b, and the stretch row bank_fast_ratio. tests/test_cap_bank.py.
+   * - V5 Junction area counted twice
+     - The extracted bank holds 23.4 um2 of n+ source and drain area and 351 um of perimeter against 11.0 um2 and 116 um drawn, and scaling the areas to the drawn ones raised the step at tt by 19%.
+     - medium
+     - Not mended, since it is in the extraction that signoff runs and makes every bank figure pessimistic. Nothing fails, so no 'tool:' row can be kept, and the note states it.
+     - Layout primitives, section Limits of the gallery. No test holds it.
+   * - V6 Bank limits redundant and thin
+     - A DNL of at most 0.5 already implies a least step of at least 0.5, the largest step, which sets the residual after calibration, had no mismatch row, and the least step at mean - 3 sigma sat at 0.569 against 0.5.
+     - medium
+     - The row on the least step at every corner is gone, DNL is bound at mean + 3 sigma as well (0.416 LSB), and the least step with mismatch is a stretch row. The DNL limit of 0.5 LSB, a largest step of 1.5 LSB, is ours for the gallery; the sense amplifier takes its own from the residual budget.
+     - Rows bank_dnl and bank_dnl_mismatch at 4eb4d5b.
+   * - V7 Pair offset at the wrong current
+     - The pair bench reads the offset with each half diode-connected at 20 uA, where a StrongARM input pair at the start of evaluation carries 271 uA a half; there the sigma over the same 16 seeds was 7.44 mV against 6.94 mV.
+     - low
+     - The row's text states the current. The sense amplifier's own offset comes from its trim bench.
+     - Row pair_offset (stretch) at 4eb4d5b.
+   * - V8 Sizes with no bench
+     - mirror_p_1to2, the arrays and pair_p_2d had no bench, the mirror ran at one current with S and B on the rail, and the hand checks ran only at tt.
+     - low
+     - The pMOS mirror now has a bench of its own (mirror_ratio_p) and three binding rows. The arrays and pair_p_2d stay with DRC, LVS and extraction.
+     - Rows mirror_p_ratio, mirror_p_ratio_mismatch and mirror_p_output_slope at 4eb4d5b.

@@ -2,7 +2,7 @@
 
 oshen-tile is a Python library of laygo2 templates, grids and layout primitives for the sg13_lv devices of IHP SG13G2, and the memory blocks we build from it. The templates are cut from the kit's SG13_dev PCells by a KLayout script, and the grids, layer map and rule values come from the kit's own files. Every layout and its SPICE netlist are written by one generator.
 
-The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio and capacitor-bank step.
+The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio, capacitor-bank step and pair offset.
 
 The first block is `bitcell_9t`, a 9T bit-interleaved cell. A trimmed StrongARM sense amplifier follows, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
 
@@ -68,7 +68,7 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 | Path | Contents |
 |---|---|
 | `oshen_tile/` | library: tech (kit reader), templates (variants, cutter, loader), primitives (row engine, transistors, capacitor bank, guard ring, gallery), cells, export (GDS writer), benches (post scripts), studies, report reader |
-| `benches/` | ngspice decks: butterfly, write_sweep, mirror_ratio and cap_bank, which signoff runs, and the threshold study's bench |
+| `benches/` | ngspice decks: butterfly and write_sweep for the bit cell, mirror_ratio, mirror_ratio_p, cap_bank and pair_offset for the gallery, which signoff runs, and the threshold study's bench |
 | `signoff/` | tile.toml and tile_full.toml, which include the locked limits copies and blocks.toml (cells, benches and faults), primitives.toml (the gallery, with limits of our own), and pending |
 | `tests/` | pytest, with our own inputs under tests/cases, files from signoff under tests/fixtures and the fault patches under tests/faults |
 | `doc/` | the cell note, study notes, the review table (design_review.rst) and the CI ledger |

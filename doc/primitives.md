@@ -79,44 +79,59 @@ Its limits are our own and it has no pending rows, so `make test` passes only wh
 | mirror_p_1to2 | current mirror, pMOS | 1.0 / 0.5 um fingers, 2 in, 4 out | 65.9 |
 | capbank_4b | capacitor bank, split | 4 bits, unit 0.5 / 0.26 um, switch 0.3 / 0.13 um | 325.2 |
 
-Three benches measure the extracted cells.
+Four benches measure the extracted cells.
 
 | Bench | Cell | Deck | Figures |
 |---|---|---|---|
-| mirror_ratio | mirror_n_1to4 | benches/mirror_ratio.sp | ratio_error_pct with OUT at V(IN), ratio_error_half_pct with OUT at VDD/2, vgs_mv, i_out_ua |
-| cap_bank | capbank_4b | benches/cap_bank.sp | cap_step_ff, cap_step_min_lsb, cap_dnl_max_lsb, cap_range_ff, cap_unit_ff, cap_load_max_ff |
+| mirror_ratio | mirror_n_1to4 | benches/mirror_ratio.sp | ratio_error_pct with OUT at V(IN), ratio_error_half_pct with OUT at VDD/2, output_slope_pct_v, vgs_mv, i_out_ua |
+| mirror_ratio_p | mirror_p_1to2 | benches/mirror_ratio_p.sp | the same |
+| cap_bank | capbank_4b | benches/cap_bank.sp | cap_step_ff, cap_step_min_lsb, cap_dnl_max_lsb, cap_centre_lsb, cap_range_ff, cap_unit_ff, cap_load_max_ff, cap_step_min_fast_lsb, cap_step_fast_ratio |
 | pair_offset | pair_n_abba | benches/pair_offset.sp | offset_mv, vgs_mv |
 
-The mirror bench feeds 10 uA into IN and holds OUT at V(IN) with a controlled source, then at VDD/2.
-The bank bench holds both nodes at VDD, steps all 16 codes in one run, and takes C(NA) and C(NB) from one AC point at 100 MHz each, with NB driven a quarter period ahead of NA so that each node's capacitance lies in its own part of the current.
-The least step and the DNL are in units of the mean step, and cap_unit_ff is what bit 0 switches, its on capacitance less its off capacitance.
+The mirror benches feed 10 uA through the reference and hold OUT at V(IN) with a controlled source, then 0.1 V to either side, then at VDD/2.
+Each deck prints its ratio and its sense, the side of V(IN) on which OUT has the larger drain-source voltage, so one post script serves both types.
+A ratio taken with OUT at V(IN) cannot see a fault between IN and OUT, such as an output gate on OUT or a short, so the output slope over the 0.2 V about V(IN) is bound as well.
+The bank bench holds both nodes at VDD, steps all 16 codes in one run, and takes C(NA) and C(NB) from an AC analysis at 100 MHz and 2 GHz, with NB driven a quarter period ahead of NA so that each node's capacitance lies in its own part of the current.
+At 100 MHz the switches' resistance is not seen, and at 2 GHz, near a latch's speed, a weak switch lowers its bit's step.
+The least step, the DNL and the centre are in units of the mean step, and cap_unit_ff is what bit 0 switches, its on capacitance less its off capacitance.
+The centre is the imbalance midway between codes 7 and 8, which is 0 for a bank that splits its units evenly, and it catches a one-sided bank or a stray unit that the steps alone do not.
 The pair bench diode-connects both halves at 20 uA each and reads the difference of the gate levels.
 
 ## Results
 
-`signoff run signoff/primitives.toml` at 7860632 ended in SIGNOFF PASS, with DRC, LVS and extraction clean on all ten cells.
+`signoff run signoff/primitives.toml` at 4eb4d5b ended in SIGNOFF PASS, with DRC, LVS and extraction clean on all ten cells.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | mirror_ratio | -1 to 1 % | -0.0005 to 0 % | every corner |
 | mirror_ratio_mismatch | -15 to 15 %, mean +- 3 sigma | -9.9 to 11.7 % | tt, 16 samples |
-| bank_least_step | at least 0.5 LSB, mean - 3 sigma | 0.569 LSB | tt, 16 samples |
-| bank_least_step_corners | at least 0.5 LSB | least 0.806 LSB | ff_hot |
-| bank_dnl | at most 0.5 LSB | greatest 0.194 LSB | ff_hot |
+| mirror_output_slope | 0 to 60 %/V | 37.1 to 38.5 %/V | every corner |
+| mirror_p_ratio | -1 to 1 % | 0 % | every corner |
+| mirror_p_ratio_mismatch | -15 to 15 %, mean +- 3 sigma | -7.1 to 6.9 % | tt, 16 samples |
+| mirror_p_output_slope | 0 to 60 %/V | 10.8 to 12.2 %/V | every corner |
+| bank_dnl | at most 0.5 LSB | greatest 0.195 LSB | ff_hot |
+| bank_dnl_mismatch | at most 0.5 LSB, mean + 3 sigma | 0.416 LSB | tt, 16 samples |
+| bank_centre | -0.25 to 0.25 LSB | -0.050 to -0.043 LSB | every corner |
+| bank_centre_mismatch | -0.25 to 0.25 LSB, mean +- 3 sigma | -0.193 to 0.123 LSB | tt, 16 samples |
+| bank_least_step_fast | at least 0.5 LSB | least 0.787 LSB | ff_hot |
 | mirror_ratio_half (stretch) | | -3.58 % at ss_cold, -0.90 % at tt, 1.74 % at ff_hot | |
-| mirror_vgs (stretch) | | 350 to 491 mV | |
+| mirror_vgs, mirror_p_vgs (stretch) | | 350 to 491 mV, 509 to 651 mV | |
+| bank_least_step (stretch) | mean - 3 sigma | 0.568 LSB | tt, 16 samples |
+| bank_fast_ratio (stretch) | | 0.912 to 0.943 | |
 | bank_step (stretch) | | 1.35 fF at tt, 1.32 to 1.98 fF | |
-| bank_unit (stretch) | | 0.61 fF at tt, 0.59 to 0.97 fF | |
+| bank_unit (stretch) | | 0.61 fF at tt, 0.60 to 0.97 fF | |
 | bank_range (stretch) | | 20.3 fF at tt, 19.8 to 29.7 fF | |
-| bank_load (stretch) | | 27.4 to 28.5 fF | |
+| bank_load (stretch) | | 26.6 to 27.7 fF | |
 | pair_offset (stretch) | | sigma 6.94 mV | tt, 16 samples |
 
-The whole run took 38 s of user and 7 s of system CPU time, against the gallery's budget of 3 CPU-minutes.
+The whole run took 50 s of user and 10 s of system CPU time, against the gallery's budget of 3 CPU-minutes.
+Each mirror run takes under 0.25 CPU-seconds and each bank run under 0.6, from `common.run_bench` on the extracted cells.
 The extracted step is 0.57 of the schematic's 2.38 fF at tt, because the plates' junctions and wiring (0.89 fF from plate PA0 to VSS alone) lie in series with every off unit.
 
-The bank was drawn twice before this one.
+The bank was drawn three times before this one.
 With dummies on every island, the schematic alone gave bit 0 a step of 0.61 of the mean and a DNL of 1.33 LSB at tt (`signoff sim --schematic` on the netlist of 0309c04).
 Without dummies, but with the switches in a row of their own and the plates carried over the Metal3 columns, the extracted bank gave 0.60 and 0.52 LSB at tt, in a `signoff sim` on a working tree that was not committed.
+With each bit's switch beside its capacitors, the extracted bank met its steps (DNL 0.19 LSB at ff_hot) but sat 0.58 LSB off centre at tt (7860632). The NB side's columns lay beyond all of the NA side's, so its tracks ran further beside their control lines, and NB coupled 1.23 fF to TB0 where NA coupled 0.67 fF to T0. Each net's column now lies beside its twin's, and the centre is within 0.05 LSB.
 
 ## Hand checks
 
@@ -134,6 +149,7 @@ The steps, least step and DNL are arithmetic on the sixteen capacitances, and te
 
 ## Limits of the gallery
 
-- mirror_p_1to2 and the arrays are signed off by DRC, LVS and extraction only, as no bench measures them.
-- The bank bench holds the nodes at VDD, where a StrongARM's latch nodes start, and does not follow them down during evaluation.
+- The bank bench holds the nodes at VDD and takes small-signal capacitance, while a StrongARM's latch nodes fall during evaluation and the off plates float at a level that leakage sets. A review's runs on the extracted bank at tt gave 1.35 fF at the bench, 0.80 fF with the nodes at 0.4 V, and 1.18 fF as charge over a fall from 0.8 to 0.4 V in 100 ps, and the off plates sat at 0.154, 0.419 and 0.002 V at tt, ss_cold and ff_hot. The sense amplifier's trim bench measures the trim on the latch itself, so the bank's figures here are for comparing sizes, not for the trim step in mV.
+- The extracted netlist gives the bank 23.4 um2 of n+ source and drain area against 11.0 um2 drawn, and 351 um of perimeter against 116 um. The excess is largest where a device has source and drain on one net, and we take it for regions counted on both terminals. The bank's figures are therefore pessimistic, by about 19% in the step at tt in the review's run with the areas scaled to the drawn ones. Nothing fails because of it, so no pending row is kept.
+- The arrays and pair_p_2d are signed off by DRC, LVS and extraction only, as no bench measures them, and the mirrors are measured at one current with S and B on the rail.
 - A primitive without a ring must be tied by the cell that places it, as the bulk column then carries only the dummy gates.
