@@ -22,7 +22,7 @@ Islands of different templates may share a row, and the row's tracks then start 
 Every gate is contacted 0.3 um below the active, where its Metal1 pad keeps 0.18 um (M1.b) from the source and drain strips at the corner as well.
 The short pitch of L = 0.13 um, W >= 0.3 um fingers leaves only 95 nm along x there.
 A finger under 0.3 um is drawn as the PCell's dogbone, and a strip of gate poly joins its gate to the pad.
-A pMOS row carries an NWell over the whole row.
+One NWell covers every pMOS row, so rows drawn apart share a well.
 
 A diode connection needs no wire of its own, since the net's gate track and drain track meet on its column.
 A net that no port names and that stays within one row gets no column, and its track runs only between its own vias, which keeps its load small.
@@ -51,7 +51,7 @@ With split, side NA switches on Ti and side NB on TBi, so code k leaves 2k - (2^
 An off switch leaves its plate floating, and the node then sees the unit in series with whatever loads the plate, so a unit switches C^2 / (C + Cp) and not C.
 A load on the plate that does not scale with the bit's weight therefore takes most from the small bits.
 Each side is one row in which every bit's capacitors and its switch sit on neighbouring islands, the plate is a short track of its own, and no dummy sits on a plate.
-The first drawing, with the switches in a row of their own, dummies on every island and the plates carried over the Metal3 columns, left bit 0 at 0.60 of the mean step and a DNL of 0.52 LSB at tt on the extracted bank; the drawing now used is in the results below.
+Each net of one side takes the column beside its twin's on the other, so both sides' tracks run alike to the columns and the bank stays centred.
 The two sides lie in separate rows, so a vertical gradient shifts the code that balances the nodes, which the calibration takes up as part of the offset.
 
 A guard ring is a closed frame of Activ around its box, contacted at a 0.36 um pitch along every side and at every corner, with Metal1 over the contacts.
