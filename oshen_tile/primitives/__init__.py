@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from oshen_tile.primitives import rings
-from oshen_tile.primitives.rows import PrimitiveError, RowDrawing
+from oshen_tile.primitives.rows import VIA_PAD, PrimitiveError, RowDrawing
 from oshen_tile.tech import kit
 from oshen_tile.templates.variants import VariantError, check, device
 
@@ -64,7 +64,7 @@ class Primitive:
             ring = rings.ring(RING_KINDS[self.kind], self.bulk, rows.bounds, clearance=self.clearance)
             rings.draw(rows.drawing, ring)
             if self.bulk in columns:
-                bottom = min(y for y, _, _ in rows.tracks[self.bulk]) - 145
+                bottom = min(y for y, _, _ in rows.tracks[self.bulk]) - VIA_PAD
                 rings.tie(rows.drawing, ring, columns[self.bulk], bottom)
         rows.label([port for port in self.ports if port != self.bulk or not self.ring])
         return rows.drawing.design
