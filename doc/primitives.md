@@ -34,7 +34,7 @@ A net that no port names and that stays within one row gets no column, and its t
 | transistor array | `transistor_array(name, kind, width, length, fingers, devices, dummies, shared)` | D G S B, or D0.. G0.. S B for several devices | a finger that the PCell draws broken, several devices with an odd finger count on one diffusion |
 | common-centroid pair | `common_centroid_pair(name, kind, width, length, units, rows, dummies)` | DA DB GA GB S B | an odd unit count, rows other than 1 or 2 |
 | current mirror | `current_mirror(name, kind, width, length, ratio, reference, dummies)` | IN OUT S B | a ratio or reference count that is not whole, an odd reference with an odd output |
-| binary capacitor bank | `capacitor_bank(name, bits, unit, switch, split, dummies)` | NA NB T0.. TB0.. VSS, or NA T0.. VSS unsplit | zero bits, more than 6 |
+| binary capacitor bank | `capacitor_bank(name, bits, unit, switch, split)` | NA NB T0.. TB0.. VSS, or NA T0.. VSS unsplit | zero bits, more than 6 |
 | guard ring | `rings.ring(kind, net, box, width, clearance)` | the ring's net, on Metal1 | a box of no area, a side too narrow for a contact or not a multiple of 10 nm, a clearance under Act.b, a box off the grid |
 
 Sizes are in um, W is the width of one finger, and every count must be a whole number.
