@@ -13,9 +13,13 @@ VDD = 0.8
 FORCED = [step * 0.002 for step in range(401)]
 
 
+def knee(low, top, high, bottom):
+    """Read voltage of a straight-line inverter that holds top up to low and falls to bottom at high."""
+    return [top if x <= low else bottom if x >= high else bottom + (top - bottom) * (high - x) / (high - low) for x in FORCED]
+
+
 def inverter(low, high):
-    """Read voltage of a straight-line inverter that falls from VDD to 0 between low and high."""
-    return [VDD if x <= low else 0.0 if x >= high else VDD * (high - x) / (high - low) for x in FORCED]
+    return knee(low, VDD, high, 0.0)
 
 
 def pair(first, second):
@@ -57,10 +61,35 @@ def test_unequal_lobes_by_hand(first, second, expected):
     assert snm(*pair(first, second)) == pytest.approx(min(expected), abs=1e-9)
 
 
-def test_curves_that_do_not_cross_raise():
-    # Inverter 2 holds Q at 0 whatever QB is, so there is one stable state.
+@pytest.mark.parametrize("stuck", ["inverter 1", "inverter 2"])
+def test_curves_that_touch_without_crossing_raise(stuck):
+    # An inverter whose output stays at 0 meets the other curve only at one end, with a gap of exactly 0
+    # on that side, so there is one stable state.
+    curves = [FORCED, inverter(0.3, 0.5), FORCED, inverter(0.3, 0.5)]
+    curves[1 if stuck == "inverter 1" else 3] = [0.0] * len(FORCED)
     with pytest.raises(BenchError, match="do not cross"):
-        snm(FORCED, inverter(0.3, 0.5), FORCED, [0.0] * len(FORCED))
+        snm(*curves)
+
+
+# LOBES CUT AT THE SWEEP'S END
+# Inverter 1 tops out at 0.6 V, so its diagonal range starts at Q - QB = -0.6 V, and inverter 2 bottoms
+# out at 0.15 V, so its range starts at -0.65 V. The lobe that holds Q at 1 is open towards Q = 0 and is cut
+# where inverter 1's curve starts, at Q = 0 and QB = 0.6 V, with inverter 2's floor 0.15 V to the right.
+# The other lobe closes where inverter 2's floor meets the diagonal at 0.15 V, with inverter 1 crossing it
+# at 0.225 V (0.9 - 3 Q = Q), so its side is 0.075 V. Reflecting both curves through the centre of the
+# plane swaps which curve starts later, and swapping the curves moves the cut to the high end.
+CUT = (knee(0.1, 0.6, 0.3, 0.0), knee(0.05, VDD, 0.15, 0.15))
+CUT_REFLECTED = (knee(0.65, 0.65, 0.75, 0.0), knee(0.5, VDD, 0.7, 0.2))
+
+
+@pytest.mark.parametrize("first, second", [CUT, CUT_REFLECTED], ids=["inverter 1 starts later", "inverter 2 starts later"])
+def test_lobe_cut_at_the_low_end(first, second):
+    assert lobes(FORCED, first, FORCED, second) == pytest.approx((0.075, 0.15), abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [CUT, CUT_REFLECTED], ids=["inverter 1 ends earlier", "inverter 2 ends earlier"])
+def test_lobe_cut_at_the_high_end(first, second):
+    assert lobes(FORCED, second, FORCED, first) == pytest.approx((0.15, 0.075), abs=1e-9)
 
 
 def line(gain):
@@ -72,6 +101,16 @@ def test_single_crossing_raises():
     # Two inverters of gain 0.5 cross once with a loop gain of 0.25, yet both open lobes measure 133 mV.
     with pytest.raises(BenchError, match="one stable state"):
         snm(FORCED, line(0.5), FORCED, line(0.5))
+
+
+@pytest.mark.parametrize("steep", ["inverter 1", "inverter 2"])
+def test_steep_segment_away_from_the_crossing_raises(steep):
+    # One curve falls from VDD at a slope of 20.5 over its first 10 mV, far from the one crossing, whose
+    # loop gain stays 0.25.
+    curves = [FORCED, line(0.5), FORCED, line(0.5)]
+    curves[1 if steep == "inverter 1" else 3][:5] = [VDD - 20.5 * x for x in FORCED[:5]]
+    with pytest.raises(BenchError, match="loop gain of at most 0.25"):
+        snm(*curves)
 
 
 @pytest.mark.parametrize("loop, fails", [(0.98, True), (1.02, False)])
@@ -139,6 +178,18 @@ def test_sweep_end_just_past_half_a_step(tmp_path, end, fails):
             read_sweep(path, VDD)
     else:
         read_sweep(path, VDD)
+
+
+@pytest.mark.parametrize(
+    "forced",
+    [[0.125, 0.375, 0.625, 0.875], [-0.125, 0.125, 0.375, 0.625, 0.875], [0.0, 0.25, 0.5, 0.75], [0.0, 0.25, 0.5, 0.75, 1.0]],
+    ids=["start half a step above 0", "start half a step below 0", "end half a step short", "end half a step over"],
+)
+def test_sweep_exactly_half_a_step_off_passes(tmp_path, forced):
+    # quarter-volt steps and a supply of 0.875 V keep every difference exact in binary
+    path = tmp_path / "hold_q.txt"
+    write(path, forced, [0.875 - x for x in forced])
+    assert read_sweep(path, 0.875)[0] == forced
 
 
 # FIGURES OF ONE RUN

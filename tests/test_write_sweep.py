@@ -137,6 +137,21 @@ def test_figures_in_mv_and_ns(tmp_path):
     assert found == pytest.approx({"wm1_mv": 95.776, "wm0_mv": 435.254, "pulse_ns": 10.0, "trip_mv": 301.718})
 
 
+@pytest.mark.parametrize(
+    "name, qpulse, shortfall",
+    [("wm1", 0.2017180, 0.1), ("wm0", 0.3517180, 0.05)],
+    ids=["held 0 left below the switching point", "held 1 left above the switching point"],
+)
+def test_unwritten_cell_in_the_log_counts_its_shortfall(tmp_path, name, qpulse, shortfall):
+    # Q at the pulse's end lies on the unwritten side of the 0.301718 V switching point in both cases.
+    text = LOG
+    for field, value in (("level", "none"), ("at_supply", "0"), ("qpulse", f"{qpulse}")):
+        old = next(line for line in LOG.splitlines() if line.startswith(f"write {name}_{field} = "))
+        text = text.replace(old, f"write {name}_{field} = {value}")
+    found = write_sweep.figures(log(tmp_path, text), VDD)
+    assert found[f"{name}_mv"] == pytest.approx(1e3 * (VDD - TOP - shortfall))
+
+
 # POST SCRIPT
 
 def post(**environment):
