@@ -135,12 +135,16 @@ def bench_deck(bench, corner, sample, netlist):
     return "\n".join([*header(title, corner, sample), netlist.rstrip("\n"), body])
 
 
-def run_bench(bench, corner, sample, netlist, folder):
-    """The figures that the bench's post script prints, and the CPU-seconds of the ngspice run."""
+def run_bench(bench, corner, sample, netlist, folder, edit=None):
+    """The figures that the bench's post script prints, and the CPU-seconds of the ngspice run.
+
+    A study that runs a changed copy of the bench passes edit, which takes the deck's text and returns the copy.
+    """
     folder = Path(folder)
     for old in folder.glob("*.txt"):
         old.unlink()
-    log, cpu = simulate(folder, "run.sp", bench_deck(bench, corner, sample, netlist))
+    deck = bench_deck(bench, corner, sample, netlist)
+    log, cpu = simulate(folder, "run.sp", edit(deck) if edit else deck)
     try:
         if bench == "butterfly":
             return butterfly.figures(folder, VDD), cpu
