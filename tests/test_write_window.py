@@ -41,8 +41,11 @@ def test_scan_keeps_the_bench_head_and_runs_every_level_once():
     for mode in ("wm1", "wm0"):
         for level in LEVELS:
             assert deck.count(f"RESULT {result_name(mode, level)} = 1") == 1
-    assert deck.count("if qend > qbend") == len(LEVELS)
-    assert deck.count("if qend < qbend") == len(LEVELS)
+    write_1, write_0 = deck.split("* WRITE 1 INTO A HELD 0\n")[1].split("* WRITE 0 INTO A HELD 1\n")
+    assert write_1.count("if qend > qbend") == len(LEVELS) and "qend <" not in write_1
+    assert write_0.count("if qend < qbend") == len(LEVELS) and "qend >" not in write_0
+    assert write_1.startswith("alter vbl_hi dc=$&supply\nalter vforce dc=0\n")
+    assert write_0.startswith("alter vbl_hi dc=0\nalter vforce dc=$&supply\n")
     assert deck.rstrip().endswith(".endc\n.end")
 
 
