@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts test test-code test-signoff thresholds sizing cell-studies characterise clean
+.PHONY: all layouts test test-code test-signoff thresholds sizing cell-studies bench-studies characterise clean
 
 all: layouts
 
@@ -57,7 +57,12 @@ cell-studies: build/extracted/bitcell_9t.spice
 	$(PY) -m oshen_tile.studies.dc_write
 	$(PY) -m oshen_tile.studies.column_wordline
 
-characterise: layouts thresholds sizing cell-studies
+bench-studies: build/extracted/bitcell_9t.spice
+	$(PY) -m oshen_tile.studies.write_settle
+	$(PY) -m oshen_tile.studies.write_window
+	$(PY) -m oshen_tile.studies.write_window --corners ss_cold --pulse 10
+
+characterise: layouts thresholds sizing cell-studies bench-studies
 	signoff run signoff/tile_full.toml
 
 clean:

@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -117,13 +117,13 @@ The first review listed only the findings it judged serious and graded them no f
    * - B1 Early write judge
      - The write_sweep deck judged the cell 3 ns after the pulse. At ss and -40 C cells left near their switching boundary by the bisection were still near the middle then and counted as unwritten, so wm1 read 58.9 mV at mean - 3 sigma against 72.8 mV with a judge at 300 ns. The error only lowered the figure.
      - medium
-     - The deck judges 50 ns after the pulse, where ss and -40 C gives 71.8 mV and the six other corners agree with 300 ns to 0.1 mV. A write_sweep run then takes at most 2.12 CPU-seconds.
-     - benches/write_sweep.sp, and ``signoff run signoff/tile.toml`` at f4f6576 (Bit-cell benches, sections Write sweep and Results). The comparison of settle times was made with copies of the deck whose settle time was changed, run through ``common.bench_deck``, and its script is not kept.
+     - The deck judges 50 ns after the pulse, where ss and -40 C gives 71.8 mV, every sample there lies at or below its figure at 300 ns by at most 6.23 mV, and no sample of the six other corners moves by more than 0.005 mV. A write_sweep run then takes at most 2.50 CPU-seconds.
+     - benches/write_sweep.sp, and the settle-time study ``python -m oshen_tile.studies.write_settle`` (``make bench-studies``) at 60bd745, 16 samples at every short-form corner on the extracted cell (Bit-cell benches, section Write sweep). tests/test_write_settle.py holds the bench's judge at the 50 ns that the study compares.
    * - B2 Write windows in WWL
      - The bisection assumes that a higher WWL level writes at least as well. With a 10 ns pulse at ss and -40 C one sample writes from 0.75 to 0.91 V, fails from 0.92 to 1.07 V and writes again above, so the bisection can land above the window and print a negative figure for a cell that writes at VDD.
      - medium
-     - After each bisection the deck runs once at WWL = VDD, and the post script fails the run unless that run writes exactly when the level found lies at or below VDD. No window was found at the signed-off widths.
-     - tests/test_write_sweep.py (test_supply_run_that_agrees_passes, test_supply_run_that_disagrees_raises and test_window_in_the_log_fails_the_run), and the run at f4f6576, in which every run agreed.
+     - After each bisection the deck runs once at WWL = VDD, and the post script fails the run unless that run writes exactly when the level found lies at or below VDD. The window study scans both write modes from 0 to 1.5 V in 10 mV steps. At the bench's widths it found no window in 112 samples, and at 10 ns at ss and -40 C it found samples 11 and 15 writing 1 only in a window.
+     - tests/test_write_sweep.py (test_supply_run_that_agrees_passes, test_supply_run_that_disagrees_raises and test_window_in_the_log_fails_the_run), tests/test_write_window.py, the run at f4f6576, in which every run agreed, and the window study's runs at a679c9a.
    * - B3 Pulse reason from the early judge
      - The stated reason for 20 ns at ss and -40 C, two of sixteen samples unwritten at 10 ns, came from the 3 ns judge and not from the cell.
      - medium
@@ -224,3 +224,43 @@ The first review listed only the findings it judged serious and graded them no f
      - low
      - The pMOS mirror now has a bench of its own (mirror_ratio_p) and three binding rows. The arrays and pair_p_2d stay with DRC, LVS and extraction.
      - Rows mirror_p_ratio, mirror_p_ratio_mismatch and mirror_p_output_slope at 4eb4d5b.
+   * - M1 Sense of the held-1 shortfall
+     - In figures() of write_sweep.py, the wm0 line's data 0 changed to 1 passed every test, so no test held the sense of the shortfall when a held 1 is not written at the top level.
+     - not graded
+     - A log in which neither write succeeds gives wm1 from the shortfall of Q below the switching point and wm0 from its excess above it, each 0.8 - 1.5 V less that shortfall.
+     - tests/test_write_sweep.py, test_unwritten_cell_in_the_log_counts_its_shortfall (wm0 with Q 0.05 V above the switching point). On the mutated copy it fails.
+   * - M2 Data 1 to 2 on the wm1 line
+     - In figures() of write_sweep.py, the wm1 line's data 1 changed to 2 passed every test.
+     - not graded
+     - None, since margin() reads data only as true or false, so every true value takes the same branch and no result can change. The mutation is equivalent.
+     - Nothing to cover. On the mutated copy tests/test_write_sweep.py passes, as expected of an equivalent mutation.
+   * - M3 Skip of segments that do not cross
+     - In lobes() of butterfly.py, ``or`` changed to ``and`` in the skip of segments whose gap does not change sign passed every test, so a steep segment away from the crossing could be taken for one.
+     - not graded
+     - Two curves whose first five points fall 20.5 times as fast as elsewhere, far from their one crossing, must still raise for a loop gain of at most 0.25, for a steep segment on either inverter.
+     - tests/test_butterfly.py, test_steep_segment_away_from_the_crossing_raises (both inverters), which fail on the mutated copy, as test_lobe_cut_at_the_high_end does.
+   * - M4 Low end taken from max
+     - In lobes() of butterfly.py, ``low = max(...)`` changed to min passed every test, so the square at the low end could come from extrapolating the curve that starts later.
+     - not graded
+     - Two cases of curves whose diagonal ranges start at different offsets, one with each inverter starting later, with the lobes worked by hand: 0.075 and 0.15 V.
+     - tests/test_butterfly.py, test_lobe_cut_at_the_low_end, and test_lobe_cut_at_the_high_end for the same cut at the other end. On the mutated copy both low-end cases fail.
+   * - M5 First index of the low end
+     - In lobes() of butterfly.py, the first index 0 changed to 1 in ``low = max(...)`` passed every test.
+     - not graded
+     - As M4, with inverter 1 starting later.
+     - tests/test_butterfly.py, test_lobe_cut_at_the_low_end (inverter 1 starts later), which fails on the mutated copy.
+   * - M6 Second index of the low end
+     - In lobes() of butterfly.py, the second index 0 changed to 1 in ``low = max(...)`` passed every test.
+     - not graded
+     - As M4, with inverter 2 starting later.
+     - tests/test_butterfly.py, test_lobe_cut_at_the_low_end (inverter 2 starts later), which fails on the mutated copy.
+   * - M7 Touching curves
+     - In lobes() of butterfly.py, ``hold_0 <= 0 or hold_1 <= 0`` with ``<=`` changed to ``<`` passed every test, so curves that touch with a gap of exactly 0 on one side could pass as crossing.
+     - not graded
+     - Curves that meet only at one end of the sweep, with a gap of exactly 0 there, must raise, with either inverter the one whose output stays at 0.
+     - tests/test_butterfly.py, test_curves_that_touch_without_crossing_raise (inverter 1 and inverter 2). Each fails on the copy with the matching side mutated; the review's draw changed one side, and we ran both.
+   * - M8 Sweep half a step off
+     - In read_sweep() of butterfly.py, ``>`` changed to ``>=`` in the range check passed every test, so a sweep that starts or ends exactly half a step off would be refused.
+     - not graded
+     - Sweeps in quarter-volt steps with a supply of 0.875 V that start exactly half a step above or below 0, or end exactly half a step short of or past the supply, must pass. test_sweep_end_just_past_half_a_step already held that an end 10 uV beyond half a step fails, on both sides of the supply.
+     - tests/test_butterfly.py, test_sweep_exactly_half_a_step_off_passes. The start case fails on the copy with the start's ``>=`` and the end case on the copy with the end's.

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from oshen_tile.tech import kit
+from oshen_tile.templates import loader
 from oshen_tile.templates.loader import TemplateError, load
 from oshen_tile.templates.variants import VariantError, check, device
 
@@ -118,3 +119,28 @@ def test_box_one_nm_wide_is_accepted(tmp_path):
 def test_pin_on_unknown_layer_is_refused(tmp_path):
     with pytest.raises(TemplateError, match=r"pin G: no drawing layer of the kit has the number \[300, 0\]"):
         load(case("unknown_layer", tmp_path))
+
+
+# CUTTING
+def test_cut_without_klayout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(TemplateError, match="klayout is not on PATH"):
+        loader.cut([device("nmos", 0.3, 0.13)], tmp_path / "templates")
+
+
+def test_cutter_that_fails_is_reported(tmp_path, monkeypatch):
+    script = tmp_path / "broken.py"
+    script.write_text("raise RuntimeError('broken cutter')\n")
+    monkeypatch.setattr(loader, "CUTTER", script)
+    with pytest.raises(TemplateError, match="the template cutter failed"):
+        loader.cut([device("nmos", 0.3, 0.13)], tmp_path / "templates")
+
+
+def test_cutter_that_writes_nothing_fails(tmp_path, monkeypatch):
+    script = tmp_path / "silent.py"
+    script.write_text("pass\n")
+    monkeypatch.setattr(loader, "CUTTER", script)
+    (tmp_path / "templates").mkdir()
+    (tmp_path / "templates" / "templates.json").write_text("{}")
+    with pytest.raises(TemplateError, match="no template index"):
+        loader.cut([device("nmos", 0.3, 0.13)], tmp_path / "templates")

@@ -1,4 +1,6 @@
 import json
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -6,8 +8,10 @@ from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
 from oshen_tile.tech import kit
+from oshen_tile.templates import variants as variant_table
 
 LIBRARY = "oshen_templates"
+CUTTER = Path(__file__).with_name("cut.py")
 
 
 class TemplateError(ValueError):
@@ -68,3 +72,21 @@ def load(folder):
         template.gds = folder / gds
         templates[name] = template
     return templates
+
+
+def cut(chosen, folder):
+    """Cut the templates of the chosen variants from the kit's PCells into folder, and load them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "variants.json"
+    unique = {variant.name: variant for variant in chosen}
+    variant_table.write(list(unique.values()), table, kit.rules())
+    (folder / "templates.json").unlink(missing_ok=True)
+    command = ["klayout", "-zz", "-rd", f"variants={table}", "-rd", f"out={folder}", "-r", str(CUTTER)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": str(kit.klayout_folder())})
+    except FileNotFoundError:
+        raise TemplateError("klayout is not on PATH; the templates are cut by `klayout -zz`") from None
+    if result.returncode != 0:
+        raise TemplateError(f"the template cutter failed with {result.returncode}: {(result.stderr or result.stdout).strip()[-500:]}")
+    return load(folder)

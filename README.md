@@ -31,6 +31,41 @@ CI runs .ci/run, which installs the Debian packages it uses where they are missi
 
 Only a last line of SIGNOFF PASS from signoff is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, and it exits 0. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
 
+## Python example
+
+The code below draws a two-row common-centroid pair of 0.5 um by 0.26 um nMOS fingers, four units a device, and the bit cell with its read driver MDR at 0.26 um, the widest its slot holds, and writes the GDS and SPICE of each into build/example.
+`loader.cut` writes the variants that the cells name and runs the template cutter on them, so any size that the primitives accept can be drawn.
+The bit cell takes a size for every device, but only MDR's width can differ from the signed-off set, from 0.15 to 0.26 um.
+The cells drawn here are not signed off; a size is signed off once it is in the gallery (oshen_tile/primitives/gallery.py) or the cell list and passes `make test`.
+tests/test_readme_example.py runs this block as printed.
+
+```python
+from pathlib import Path
+
+import klayout.db as db
+
+from oshen_tile.cells import bitcell
+from oshen_tile.export import writer
+from oshen_tile.primitives.transistors import common_centroid_pair
+from oshen_tile.templates import loader
+
+out = Path("build/example")
+pair = common_centroid_pair("pair_n_2d", "nmos", 0.5, 0.26, units=4, rows=2)
+sizes = {**bitcell.SIZES, "MDR": (0.26, 0.13)}
+templates = loader.cut(pair.variants() + bitcell.variants(sizes), out / "templates")
+
+views = {
+    "pair_n_2d": pair.generate(templates),
+    "bitcell_9t": (bitcell.layout(templates, sizes), bitcell.netlist(sizes)),
+}
+for name, (design, netlist) in views.items():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = writer.add_design(layout, design, writer.read_templates(layout, templates))
+    writer.write(layout, cell, out / f"{name}.gds")
+    (out / f"{name}.spice").write_text(netlist)
+```
+
 ## Tools
 
 These come with the machine and are not installed by the project.
@@ -60,8 +95,9 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 | `make thresholds` | Vt and off current of sg13_lv nmos and pmos against channel length, at every corner | doc/thresholds.md |
 | `make sizing` | bit-cell sizing from write and hold margin at every corner | doc/bitcell_sizing.md |
 | `make cell-studies` | write margin of the extracted cell against the schematic, hold leakage, the DC write flip point against the timed margin, and the half-select study with WL along the column | doc/bitcell_9t.md, doc/dc_write.md, doc/column_wordline.md |
+| `make bench-studies` | the write sweep's judge at 3, 50 and 300 ns after the pulse, and a scan of every WWL level from 0 to 1.5 V in 10 mV for windows in which a higher level fails to write, at the bench's pulses and at 10 ns at ss_cold | doc/bitcell_benches.md |
 
-`make cell-studies` first runs `signoff extract signoff/tile.toml bitcell_9t`, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
+`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
 ## Repository
 

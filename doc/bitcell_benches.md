@@ -39,8 +39,24 @@ A switch holds Q for the first 0.5 ns and then opens.
 During the pulse WL is at VDD, WWLb at 0, VVSS at VDD and BL at the data, and WWL goes to the level under test.
 After the pulse every line returns to hold, and the cell is judged 50 ns later, when WWL has fallen and WWLb has risen, so the new state must stand with the loop closed.
 The bisection leaves the cell close to its switching boundary, where it resolves slowly.
-At ss and -40 C a judge 3 ns after the pulse read cells that were still near the middle as unwritten and gave a mean - 3 sigma of 58.9 mV, while 50 ns gives 71.8 mV and 300 ns 72.8 mV.
-At the other six corners 50 ns and 300 ns agree to 0.1 mV.
+The settle-time study (`make bench-studies`, `python -m oshen_tile.studies.write_settle`) runs the bench with its judge 3, 50 and 300 ns after the pulse, on the extracted cell with 16 samples at every short-form corner.
+At ss and -40 C a judge 3 ns after the pulse reads cells that are still near the middle as unwritten.
+The table is its run at 60bd745, with every figure in mV.
+
+| Corner | Pulse (ns) | wm1 at 3 ns | wm1 at 50 ns | wm1 at 300 ns | Largest change of a sample, 50 to 300 ns | wm0 at 50 ns |
+|---|---|---|---|---|---|---|
+| tt | 10 | 222.2 | 222.2 | 222.2 | 0.00 | 469.1 |
+| ss_cold | 20 | 58.9 | 71.8 | 72.8 | 6.23 | 410.4 |
+| ff_hot | 10 | 368.6 | 368.6 | 368.6 | 0.00 | 515.4 |
+| sf_cold | 20 | 88.7 | 88.6 | 88.6 | 0.00 | 422.7 |
+| sf_hot | 10 | 258.6 | 258.6 | 258.6 | 0.00 | 469.8 |
+| fs_cold | 20 | 238.8 | 238.7 | 238.7 | 0.00 | 482.5 |
+| fs_hot | 10 | 409.2 | 409.2 | 409.2 | 0.00 | 533.5 |
+
+wm1 and wm0 are mean - 3 sigma, and the change is the larger of wm1's and wm0's.
+At ss and -40 C every sample's wm1 at 50 ns lies at or below its figure at 300 ns, by at most 6.23 mV (sample 12), and wm0 moves by at most 0.37 mV, so the 50 ns judge can only understate the margin.
+At the other six corners no sample moves by more than 0.005 mV between 50 and 300 ns.
+The longest write_sweep run at 50 ns took 2.50 CPU-seconds, with six runs sharing the machine.
 
 For wm1 the cell holds 0 and BL is at VDD.
 The deck first tries WWL at 1.5 V, the lv devices' rated maximum, and if the cell flips it bisects 12 times between 0 and 1.5 V, to 0.37 mV.
@@ -50,7 +66,15 @@ The switching point (trip_mv) comes from a DC sweep of Q in hold in the same run
 wm0_mv is found the same way for writing 0 into a cell that holds 1, with BL at 0.
 After each bisection the deck runs once more with WWL at VDD, and the post script fails the run unless that run writes exactly when the level found lies at or below VDD.
 The bisection assumes that a higher level writes at least as well, and a cell that writes only in a window of levels would break it.
-In a scan made during review, whose scripts are not kept in the repository, one sample with a 10 ns pulse at ss and -40 C wrote from 0.75 to 0.91 V, failed from 0.92 to 1.07 V and wrote again above, while at the widths below no window was found at any corner or sample between 0.5 and 1.5 V in 10 mV steps.
+The window study (`make bench-studies`, `python -m oshen_tile.studies.write_window`) runs the bench's deck with the bisection replaced by a scan of WWL from 0 to 1.5 V in 10 mV steps, for both write modes, on the extracted cell with 16 samples.
+In its run at a679c9a, at the widths below no sample at any of the seven corners wrote in a window, and the least writing level of the scan lay -0.27 to 9.88 mV above the bench's bisection level, within one scan step and the bisection's 0.37 mV.
+With a 10 ns pulse at ss and -40 C (`--corners ss_cold --pulse 10`) two samples wrote 1 only in a window, as the table gives, and writing 0 had no window.
+The longest scan took 14.2 CPU-seconds.
+
+| Corner | Pulse (ns) | Sample | wm1 writes at WWL (V) | wm0 writes at WWL (V) |
+|---|---|---|---|---|
+| ss_cold | 10 | 11 | 0.75 to 0.90, 1.08 to 1.50 | 0.39 to 1.50 |
+| ss_cold | 10 | 15 | 0.76 to 0.97, 1.02 to 1.50 | 0.40 to 1.50 |
 
 The transient's largest step is 200 ps.
 At ss and -40 C with the nominal models, 50, 100 and 200 ps gave the same two levels to 0.1 mV, while 500 ps moved wm1 by one bisection step.
@@ -87,8 +111,9 @@ That deck has no run at VDD after its bisection.
 
 At ss and -40 C, MN1 must pull QB down through its wiring load while Q rises through MAR and MAW in series.
 With 10 ns sample 11 there gives -282.1 mV, because its bisection ends at 1.08 V, above a window of levels in which the cell does not write.
-It is the sample that the review scan of the section Write sweep found writing from 0.75 to 0.91 V.
-The bench's run at VDD would fail such a run rather than print it, and at 15 and 20 ns no window was found.
+It is one of the two samples that the window study of the section Write sweep finds writing only from 0.75 to 0.90 V and from 1.08 V up.
+The bench's run at VDD would fail such a run rather than print it, and at 20 ns, the bench's width, the window study found no window.
+We did not scan 15 ns.
 The read's WL-to-output budget at the same corner is also 20 ns.
 
 ## Results
