@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -264,3 +264,58 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - Sweeps in quarter-volt steps with a supply of 0.875 V that start exactly half a step above or below 0, or end exactly half a step short of or past the supply, must pass. test_sweep_end_just_past_half_a_step already held that an end 10 uV beyond half a step fails, on both sides of the supply.
      - tests/test_butterfly.py, test_sweep_exactly_half_a_step_off_passes. The start case fails on the copy with the start's ``>=`` and the end case on the copy with the end's.
+   * - D1 Trailing edges unmeasured
+     - The benches measured only the edges that open a read or a write, so a driver with a weak pull-up on WWLb or a weak VVSS pull-up passed. On the schematic at tt, WWLb still low for 2 ns into the next write's WWL flips a half-selected cell holding 0.
+     - not graded
+     - The row bench now runs five steps and prints wl_fall_ns, vvss_fall_ns, vvss_rise_ns and wwlb_rise_ns, and the column bench prints wwl_fall_ns, as stretch rows at every short-form corner. wwlb_rise_ns is 3.1 ns on the extracted driver at ss_cold, which sets the least time WLEN must stay low between a write and the next access.
+     - Figures printed by ``signoff run signoff/tile.toml`` (Row and column drivers, Results). The least WLEN low time is judged by the pattern bench: not built yet, tile issue.
+   * - D2 WE slower than the select path
+     - At ss and -40 C on the schematic, WE to WE_ROW takes 1.36 ns rising and 2.05 ns falling against 0.97 ns from the address to the selected slice, so WE that changes with WLEN lets a write start as a read and VVSS pulse low.
+     - not graded
+     - WE must lead WLEN by about 0.4 ns or more. This is a setup constraint of the tile, stated in its Liberty view.
+     - Not built yet, tile issue (the Liberty view's setup of WE to WLEN).
+   * - D3 WWL high level cannot fail
+     - WWL drives only gates, so its settled level is VDD within microvolts whatever the pull-up, and wwl_high_mv cannot fail.
+     - not graded
+     - We keep the figure as the issue defines it. wwl_rise_ns bounds the pull-up, and the level that the write margin meets is the settled one.
+     - wwl_high_mv and wwl_rise_ns in ``signoff run signoff/tile.toml`` (Row and column drivers, Results).
+   * - D4 Hold current from VSS only
+     - i_hold_na reads the current out of the VSS pin, which misses current that leaves the driver through an output into the cells.
+     - not graded
+     - The benches also print i_supply_na, the current into the VDD pin. The row driver's excess at its VDD pin is the loaded cells' leakage through VVSS15 and WWLb15, which the hold leakage study books to the cell.
+     - i_supply_na in both benches, and the section Hold current of Row and column drivers. tests/test_driver_hand_checks.py holds i_hold_na within 1.5 times of the off currents summed by hand.
+   * - D5 Decode sampled at the step end
+     - decode_errors samples every output 0.1 ns before the next input edge, so a glitch within a step goes unseen.
+     - not graded
+     - The edge figures cover the loaded row and column. A glitch on an unselected line that flips a cell is judged by the pattern bench.
+     - Edge figures in both benches; glitches on unselected lines: not built yet, tile issue (the pattern bench).
+   * - D6 WL falls before WWL at the end of a write
+     - On the schematic at tt, WL falls while WWL is still high at the end of a write, and Q of the written cell bumps to 0.30 V and recovers. Whether a mismatched cell flips back is not known.
+     - not graded
+     - The end of a write is judged with mismatch on the cell.
+     - Not built yet, tile issue (the pattern bench with mismatch samples).
+   * - D7 Decode transient aborts
+     - A decode transient left to take 10 ns steps ran into the input edges and aborted with timestep too small.
+     - not graded
+     - The decode transient takes steps of at most 0.5 ns.
+     - The column bench at ss_cold on the extracted driver, which aborted before the change, ran in ``signoff run signoff/tile.toml``.
+   * - D8 Margins after extraction
+     - The sizes were set on the schematic, and the extracted driver's wiring adds load to every edge.
+     - not graded
+     - The benches run the extracted driver with extracted cells.
+     - ``signoff run signoff/tile.toml`` at every short-form corner (Row and column drivers, Results).
+   * - D9 Array offset at the row driver
+     - The cell's boundary starts 255 nm left of its origin, so an array placed at x 0 overlaps the row driver.
+     - not graded
+     - The tile places the array at x 255 nm when it abuts the row driver.
+     - tests/test_driver_layout.py, test_row_driver_sits_left_of_the_array_rows, holds the driver's right edge at x 0; the placement: not built yet, tile issue.
+   * - D10 Crossing at a threshold
+     - In crossings() of drive.py, ``v0 < level <= v1`` changed to ``v0 <= level < v1`` passed every test.
+     - not graded
+     - None: when a sample sits exactly on the threshold and the line goes on rising, both give the same time. They differ only when the line touches the threshold at a sample and turns back, which a simulated edge does not give, and either answer is then defensible, so we hold the mutation equivalent.
+     - No test; the mutated copy was run against tests/test_driver_benches.py and passed.
+   * - D11 WL rise by hand
+     - The hand model of WL's rise, SELECT_B's fall and WL's rise added in quadrature, gives 0.333 ns against the bench's 0.220 ns at tt on the schematic.
+     - not graded
+     - None yet: WL's inverter sharpens the slower SELECT_B edge, which the quadrature sum does not hold. The same model of WWL's rise falls within the band.
+     - tests/test_driver_hand_checks.py, test_wl_rise_matches_hand, listed as plan:miss:driver_wl_rise_hand; test_wwl_rise_matches_hand passes.

@@ -65,6 +65,6 @@ def post(bench, figures, supply=True, digits=3):
         folder = Path(environment("SIGNOFF_DIR"))
         level = float(environment("SIGNOFF_VDD")) if supply else None
         for name, value in figures(folder, level).items():
-            print(f"{name} = {value:.{digits}f}")
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.{digits}f}")
     except (BenchError, ValueError) as error:
         sys.exit(f"{bench}: {error}")

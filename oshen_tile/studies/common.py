@@ -3,7 +3,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from oshen_tile.benches import BenchError, butterfly, cap_bank, mirror_ratio, pair_offset, read_values, write_sweep
+from oshen_tile.benches import (BenchError, butterfly, cap_bank, column_drive, mirror_ratio, pair_offset, read_values,
+                                row_drive, write_sweep)
 from oshen_tile.cells.bitcell import SIZES
 from oshen_tile.tech import kit
 
@@ -156,6 +157,10 @@ def run_bench(bench, corner, sample, netlist, folder, edit=None):
             return pair_offset.figures(folder / "ngspice.log", VDD), cpu
         if bench == "cap_bank":
             return cap_bank.figures(folder / "ngspice.log"), cpu
+        if bench == "row_drive":
+            return row_drive.figures(folder, VDD), cpu
+        if bench == "column_drive":
+            return column_drive.figures(folder, VDD), cpu
     except BenchError as error:
         raise StudyError(f"{bench} in {folder}: {error}") from None
     raise StudyError(f"no post script for bench {bench}")

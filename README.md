@@ -4,7 +4,7 @@ oshen-tile is a Python library of laygo2 templates, grids and layout primitives 
 
 The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio, capacitor-bank step and pair offset.
 
-The first block is `bitcell_9t`, a 9T bit-interleaved cell. A trimmed StrongARM sense amplifier follows, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
+The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md). The bitline periphery and a trimmed StrongARM sense amplifier follow, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
 
 ## Building and testing
 
@@ -20,7 +20,7 @@ make test
 1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv, and `signoff run signoff/primitives.toml` for the gallery.
 
-The tile's run simulates the benches of benches/ on the extracted cells at every short-form corner, and plants the faults of tests/faults in a copy of the project.
+The tile's run simulates the benches of benches/ on the extracted cells and drivers at every short-form corner, and plants the faults of tests/faults in a copy of the project.
 The gallery's run has limits of our own and no pending rows, so it must end in SIGNOFF PASS.
 A bench's post script (`python3 -m oshen_tile.benches.NAME`) reads what the deck wrote and prints its figures.
 It runs on the machine's python3, outside .venv, so oshen_tile/benches imports only the standard library, and a test holds it to that.
