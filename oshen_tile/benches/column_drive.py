@@ -1,7 +1,5 @@
-import sys
-
 from oshen_tile.benches import post
-from oshen_tile.benches.drive import SETTLED_V, decode, fall_time, hold_current, measured, read_table, rise_time, settled
+from oshen_tile.benches.drive import SETTLED_V, fall_time, hold_figures, measured, read_runs, rise_time, settled
 
 COLUMNS = 16
 WORDS = 4
@@ -30,23 +28,16 @@ def state(bits):
 
 # FIGURES
 def figures(folder, supply):
-    table = read_table(folder / "decode.txt", INPUTS + OUTPUTS)
-    length, ends, errors = decode(table, supply, INPUTS, OUTPUTS, state, expected, STATES)
-    for line in errors:
-        print(f"column_drive: {line}", file=sys.stderr)
-
-    edges = read_table(folder / "edges.txt", EDGES)
-    times = edges["time"]
-    steps = {key: (ends[key] - length, ends[key]) for key in (HOLD, WRITE, AFTER_WRITE)}
-    wwl = edges["v(wwl15_15)"]
+    columns = (INPUTS, OUTPUTS, state, expected, STATES)
+    edges, steps, errors = read_runs("column_drive", folder, supply, columns, EDGES, (HOLD, WRITE, AFTER_WRITE))
+    times, wwl = edges["time"], edges["v(wwl15_15)"]
     high = measured("WWL high level", settled, times, wwl, steps[WRITE][1], SETTLED_V)
     return {
         "wwl_rise_ns": 1e9 * measured("WWL rise", rise_time, times, wwl, supply, *steps[WRITE]),
         "wwl_fall_ns": 1e9 * measured("WWL fall", fall_time, times, wwl, supply, *steps[AFTER_WRITE]),
         "wwl_high_mv": 1e3 * (supply - high),
-        "decode_errors": len(errors),
-        "i_hold_na": 1e9 * measured("hold current", hold_current, times, edges["i(vss_driver)"], steps[HOLD][1]),
-        "i_supply_na": -1e9 * measured("supply current", hold_current, times, edges["i(vdd_driver)"], steps[HOLD][1]),
+        "decode_errors": errors,
+        **hold_figures(edges, steps[HOLD][1]),
     }
 
 

@@ -1,4 +1,5 @@
 import math
+import sys
 from bisect import bisect_left
 from pathlib import Path
 
@@ -171,3 +172,28 @@ def decode(table, supply, inputs, outputs, state, expected, states):
     if missing:
         raise BenchError(f"the run visits no state {missing[0]}, and {len(missing)} states in all are missing")
     return length, ends, errors
+
+
+# BOTH BENCHES
+def read_runs(bench, folder, supply, columns, edges, keys):
+    """The edge table and each state's step, from the tables of both transients, and the decode error count.
+
+    columns gives inputs, outputs, state, expected and states as decode takes them, and keys the states whose
+    steps the figures use. Each wrong output is printed to stderr with the bench's name.
+    """
+    inputs, outputs, state, expected, states = columns
+    table = read_table(Path(folder) / "decode.txt", inputs + outputs)
+    length, ends, errors = decode(table, supply, inputs, outputs, state, expected, states)
+    for line in errors:
+        print(f"{bench}: {line}", file=sys.stderr)
+    steps = {key: (ends[key] - length, ends[key]) for key in keys}
+    return read_table(Path(folder) / "edges.txt", edges), steps, len(errors)
+
+
+def hold_figures(edges, stop):
+    """The current out of the driver's VSS pin and into its VDD pin at the end of the hold step."""
+    times = edges["time"]
+    return {
+        "i_hold_na": 1e9 * measured("hold current", hold_current, times, edges["i(vss_driver)"], stop),
+        "i_supply_na": -1e9 * measured("supply current", hold_current, times, edges["i(vdd_driver)"], stop),
+    }

@@ -1,7 +1,5 @@
-import sys
-
 from oshen_tile.benches import post
-from oshen_tile.benches.drive import SETTLED_V, decode, fall_time, hold_current, measured, read_table, rise_time, settled
+from oshen_tile.benches.drive import SETTLED_V, fall_time, hold_figures, measured, read_runs, rise_time, settled
 
 ROWS = 16
 ADDRESS = ("v(addr2)", "v(addr3)", "v(addr4)", "v(addr5)")
@@ -37,14 +35,10 @@ def state(bits):
 
 # FIGURES
 def figures(folder, supply):
-    table = read_table(folder / "decode.txt", INPUTS + OUTPUTS)
-    length, ends, errors = decode(table, supply, INPUTS, OUTPUTS, state, expected, STATES)
-    for line in errors:
-        print(f"row_drive: {line}", file=sys.stderr)
-
-    edges = read_table(folder / "edges.txt", EDGES)
+    columns = (INPUTS, OUTPUTS, state, expected, STATES)
+    keys = (HOLD, READ, WRITE, AFTER_READ, AFTER_WRITE)
+    edges, steps, errors = read_runs("row_drive", folder, supply, columns, EDGES, keys)
     times = edges["time"]
-    steps = {key: (ends[key] - length, ends[key]) for key in (HOLD, READ, WRITE, AFTER_READ, AFTER_WRITE)}
     wl, wwlb, vvss = edges["v(wl15_15)"], edges["v(wwlb15_15)"], edges["v(vvss15_15)"]
     # WL rises and falls in the read and in the write of row 15, and the slower edge is the figure
     rises = [measured(f"WL rise in state {key}", rise_time, times, wl, supply, *steps[key]) for key in (READ, WRITE)]
@@ -58,9 +52,8 @@ def figures(folder, supply):
         "vvss_rise_ns": 1e9 * measured("VVSS rise", rise_time, times, vvss, supply, *steps[AFTER_READ]),
         "wwlb_fall_ns": 1e9 * measured("WWLb fall", fall_time, times, wwlb, supply, *steps[WRITE]),
         "wwlb_rise_ns": 1e9 * measured("WWLb rise", rise_time, times, wwlb, supply, *steps[AFTER_WRITE]),
-        "decode_errors": len(errors),
-        "i_hold_na": 1e9 * measured("hold current", hold_current, times, edges["i(vss_driver)"], steps[HOLD][1]),
-        "i_supply_na": -1e9 * measured("supply current", hold_current, times, edges["i(vdd_driver)"], steps[HOLD][1]),
+        "decode_errors": errors,
+        **hold_figures(edges, steps[HOLD][1]),
     }
 
 
