@@ -4,37 +4,37 @@ CI runs `.ci/run` on a clean clone of main with an empty HOME. We time it on two
 
 ## Stages
 
-The run below is `.ci/run` on a clean clone of commit 2026b66, on 2026-12-24, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the gallery, and exit status 0.
+The run below is `.ci/run` on a clean clone of commit 4a9b898, on 2026-12-24, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the gallery, and exit status 0. Our own schematic runs of the bitline periphery took five of the other six cores for part of it, so its times may read high.
 
 | Stage | What runs | Time (s) |
 |---|---|---|
-| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 26.1 |
-| make | variant list, template cut under `klayout -zz`, bitcell_9t, bitcell_9t_2x2 and the ten gallery cells | 5.3 |
-| pytest | `pytest -q`, 523 tests and one listed miss, with one template cut and the short ngspice runs of the bench, fault, study and hand-check tests | 43.1 |
-| signoff, tile | `signoff run signoff/tile.toml`, whole | 236.0 |
-| tile, drc | kit KLayout decks on both cells | 12.8 |
-| tile, lvs | Magic extraction and netgen on both cells | 1.2 |
-| tile, pex | Magic extraction of both cells | 1.1 |
-| tile, spec | butterfly and write_sweep, 7 corners with 16 samples each, 224 runs, and the cell area row | 154.8 |
-| tile, faults | write_feedback_kept: the copy, `make layouts` and 112 write_sweep runs | 80.6 |
-| signoff, gallery | `signoff run signoff/primitives.toml`, whole | 23.2 |
-| gallery, drc | kit KLayout decks on the ten cells | 9.8 |
-| gallery, lvs | Magic extraction and netgen on the ten cells | 3.2 |
-| gallery, pex | Magic extraction of the ten cells | 3.2 |
-| gallery, spec | mirror_ratio, mirror_ratio_p, cap_bank and pair_offset, 3 corners each and 16 samples at tt, 76 runs | 22.5 |
-| lock, lef, rebuilt, goals | file checks, nothing to run for the rest | 0.1 |
-| pending | printing signoff/pending | 0.2 |
-| total | | 334.0 |
+| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 31.6 |
+| make | variant list, template cut under `klayout -zz`, bitcell_9t, bitcell_9t_2x2, row_driver, column_driver and the ten gallery cells | 9.1 |
+| pytest | `pytest -q`, 703 tests and two listed misses, with one template cut, the short ngspice runs of the bench, fault, study and hand-check tests, and the drivers' two schematic benches at tt | 161.8 |
+| signoff, tile | `signoff run signoff/tile.toml`, whole | 589.5 |
+| tile, drc | kit KLayout decks on four cells | 17.6 |
+| tile, lvs | Magic extraction and netgen on four cells | 8.0 |
+| tile, pex | Magic extraction of four cells | 7.9 |
+| tile, spec | butterfly and write_sweep, 7 corners with 16 samples each, 224 runs; row_drive and column_drive at 7 corners, 14 runs; the cell area rows | 475.4 |
+| tile, faults | write_feedback_kept: the copy, `make layouts` and 112 write_sweep runs | 113.3 |
+| signoff, gallery | `signoff run signoff/primitives.toml`, whole | 39.2 |
+| gallery, drc | kit KLayout decks on the ten cells | 21.9 |
+| gallery, lvs | Magic extraction and netgen on the ten cells | 6.7 |
+| gallery, pex | Magic extraction of the ten cells | 6.7 |
+| gallery, spec | mirror_ratio, mirror_ratio_p, cap_bank and pair_offset, 3 corners each and 16 samples at tt, 76 runs | 38.3 |
+| lock, lef, rebuilt, goals | file checks, nothing to run for the rest | 0.3 |
+| pending | printing signoff/pending | 0.0 |
+| total | | 831.6 |
 
 The drc, lvs and pex checks run in parallel on the two cores, and spec and faults run after them.
-The previous ledger run, at 88b7407, took 249.1 s. The gallery adds 23.2 s of signoff, and pytest grew by 20.2 s, most of it the 40 schematic samples of the pair's hand check and the bank's charge runs.
-The tile's spec and faults took 27.6 and 13.5 s longer than at 88b7407 with the same benches and samples, and the post scripts changed only in how they start. An earlier clean-clone run at 11457bf, with the same tile configuration, gave 137 and 72 s, so runs of one commit spread by about that much; we did not run the two commits side by side.
-The ledger run before that, at bdf87bd, took 208.2 s, and the one at 1f9e5c4 took 55.4 s with no bench.
+The previous ledger run, at 2026b66, took 334.0 s. The drivers add their two benches, 14 runs that take about 36 CPU-seconds each for the row and 7 for the column, and their two schematic runs and hand checks add about two minutes to pytest.
+The gallery's spec took 38.3 s against 22.5 s at 2026b66 with the same benches and samples, and the tile's faults 113.3 s against 80.6 s; we put most of that on the other cores' load, and did not run the two commits side by side.
+The ledger runs before that, at 88b7407, bdf87bd and 1f9e5c4, took 249.1, 208.2 and 55.4 s.
 
 ## Budget
 
 | Item | Time on two cores |
 |---|---|
-| This run | 334.0 s |
+| This run | 831.6 s |
 | Budget | 45 min |
 | Hard limit | 60 min |
