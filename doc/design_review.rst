@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -319,3 +319,38 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - None yet: WL's inverter sharpens the slower SELECT_B edge, which the quadrature sum does not hold. The same model of WWL's rise falls within the band.
      - tests/test_driver_hand_checks.py, test_wl_rise_matches_hand, listed as plan:miss:driver_wl_rise_hand; test_wwl_rise_matches_hand passes.
+   * - P1 CAL hold-off unseen
+     - cal_path held WE and WLEN low and PRE_B high through calibration, so netlists with the CAL gating removed from the write enable, the word select or the precharge each passed it, with the write driver's case moving MBL by 598 to 656 mV once exercised.
+     - medium
+     - While CAL is high the bench now holds PRE_B low and WE and WLEN high, runs the address through every word and toggles DIN, and cal_error is read after the inputs rest. The precharge's hold-off moves no MBL, since the switches are off.
+     - cal_path in ``signoff run signoff/tile.toml`` (Bitline periphery, Results); the precharge's hold-off by tests/test_periphery.py, test_precharge_pulls_every_bitline_up_only_with_pre_b_and_cal_low.
+   * - P2 Periphery load on the read node
+     - On the schematic at tt the periphery nearly triples the load that a reading cell discharges, 27.2 fF against 9.9 fF for the column and precharge alone, and no bench reported it.
+     - medium
+     - None yet. A first figure, the charge from the precharge's VDD pin over the far end's swing, gave 117 fF at tt on the schematic against 22.4 fF from a ramp on the column alone, because that pin also gives the sixteen precharge devices' own channel charge, so we dropped it. The read-current bench must discharge the column with the periphery's switch, MBL and drains.
+     - Not built yet, pattern issue (the read-current bench's load).
+   * - P3 Write margin without wire capacitance
+     - With 0.8 fF of wire a segment added to the schematic, write_settle at ss_cold rose from 1.66 to 2.08 ns, past 2 ns.
+     - medium
+     - The signed-off runs use the extracted cells and periphery, whose column load is far above the schematic's. The write path was resized on them: the write enable's NAND3 drives one inverter, the pull-down's gate comes from a NAND2 and an inverter, and the column switches and pull devices grew.
+     - bl_write in ``signoff run signoff/tile.toml`` on the extracted cells (Bitline periphery, Results).
+   * - P4 Half-selected columns droop the 1 level
+     - At ff_hot on the schematic, with BL12 to BL14 pulled to 0 by their own cells, MBL3 holding a 1 fell from 819 to 794 mV in 9 ns, against 823 to 811 mV with them precharged.
+     - low
+     - The 1-level bench at ff and 125 C must hold this pattern.
+     - Not built yet, pattern issue (the weak-cell read bench's 1 level).
+   * - P5 Hold current booked to the wrong cell
+     - At ff_hot the precharge takes 51 nA at VDD, of which about 41 nA leaves through the bitlines and the write driver's VSS, and with CAL low the VCAL pin sinks 91 nA from the ties.
+     - low
+     - Each cell's hold current is what leaves at its own VSS pin, and at VCAL for the multiplexer, so nothing is counted twice. The VCAL pin's current is stated in the note; the datasheet and Liberty view must state it too.
+     - cal_path's hold figures and the section Hold current of Bitline periphery; the datasheet: not built yet, tile issue.
+   * - P6 Late PRE_B fights the write driver
+     - PRE_B held low 2 ns into a write of 0 leaves the far end of BL15 at 329 to 578 mV.
+     - low
+     - PRE_B must rise before WE and WLEN; the Liberty view states the setup.
+     - Not built yet, tile issue (the Liberty view).
+   * - P7 Precharge by a step model
+     - The step model of the precharge, the 50% delay to the precharge gates plus the pMOS charging the column with its gate fully on, gives 0.651 ns against the bench's 1.169 ns at tt on the schematic.
+     - not graded
+     - None yet: the pMOS charges while its gate still falls, which the step model leaves out. A second run of the gates and one pMOS into the column's capacitance as one capacitor gives 0.806 ns, which misses too and is not analysed yet.
+     - tests/test_periphery_hand_checks.py, test_precharge_matches_step_model and test_precharge_matches_lumped_column, listed as plan:miss:precharge_step_hand and plan:miss:precharge_lumped_hand.

@@ -56,6 +56,11 @@ class RowStyle:
     n_bottom: int             # every nMOS active starts here
     p_top: int                # every pMOS active ends here
     tracks: tuple             # Metal3 line centres that routing may take
+    implant_top: int = None   # pMOS implant edge by the VDD rail; by default just past its centre
+
+    @property
+    def implant_edge(self):
+        return self.height + IMPLANT_JOIN if self.implant_top is None else self.implant_top
 
     # Output contacts take their Via1 150 nm into the active, inside the narrowest one of 0.3 um
     @property
@@ -110,6 +115,7 @@ class Terminal:
     high: int
     fixed: int = None         # a via stack that meets its line at this y only
     drawn: bool = False       # a bus line or strap drawn on its own, which routing does not extend
+    cut: str = "Via2"         # Via3 where the terminal is a Metal4 line above the track
 
 
 @dataclass(frozen=True)
@@ -233,7 +239,7 @@ class GatePlan:
         if kind == "pmos":
             first, last = self.contact_x(x, kind, 0), self.contact_x(x, kind, (len(nets) - 1) // 2)
             frame.rect("pSD", first - self.source - IMPLANT_MARGIN, y - IMPLANT_OVERHANG,
-                       last + self.source + IMPLANT_MARGIN, style.height + IMPLANT_JOIN)
+                       last + self.source + IMPLANT_MARGIN, style.implant_edge)
 
     def draw_input(self, frame, x, net, level):
         rightmost = None
@@ -314,12 +320,113 @@ def stack_levels(order, above, lowest, highest):
     return levels
 
 
+# SWITCHES
+@dataclass(frozen=True)
+class Chain:
+    """Fingers of one kind and width on shared contacts, nets as Gate.chain gives them: contact, gate, contact, ..."""
+    kind: str
+    width: float              # um
+    nets: tuple
+    names: tuple              # instance name of each finger
+
+
+class SwitchPlan:
+    """A chain of switch fingers in a row, for devices whose contacts join nets that are neither a rail nor a gate output.
+
+    Gate nets run to their levels as in GatePlan. With pins, each level ends in a Via1 on a Metal2 column left of the
+    chain; without, only a Metal1 stub joins a net's gate contacts, for a line along the level that the caller draws.
+    Rail contacts run to their rail, and the others are left to the caller at contact_x.
+    """
+
+    def __init__(self, chain, templates, style, levels=None, pins=True):
+        if len(chain.nets) != 2 * len(chain.names) + 1:
+            raise RowError(f"{chain.names[0]}: a chain of {len(chain.names)} fingers needs {2 * len(chain.names) + 1} nets")
+        self.chain, self.style, self.kind, self.with_pins = chain, style, chain.kind, pins
+        self.variant = device(chain.kind, chain.width, LENGTH)
+        found = shape(templates, self.variant)
+        self.pitch, self.gate_offset, self.source, self.height = found.pitch, found.gate - found.source, found.source, found.height
+        self.count = self.columns = len(chain.names)
+        self.base = {self.kind: 0}
+        self.bottom = style.n_bottom if self.kind == "nmos" else style.p_top - self.height
+        self.top = self.bottom + self.height
+        self.n_top = self.top if self.kind == "nmos" else None
+        self.p_bottom = self.bottom if self.kind == "pmos" else None
+        self.inputs = list(dict.fromkeys(chain.nets[1::2]))
+        if levels is None:
+            step = LEVEL_PITCH if self.kind == "nmos" else -LEVEL_PITCH
+            start = self.top + LEVEL_CLEAR if self.kind == "nmos" else self.bottom - LEVEL_CLEAR
+            levels = {net: start + index * step for index, net in enumerate(self.inputs)}
+        self.levels = levels
+        for net, level in levels.items():
+            if (level - LEVEL_CLEAR < self.top) if self.kind == "nmos" else (level + LEVEL_CLEAR > self.bottom):
+                raise RowError(f"{chain.names[0]}: level {level} of {net} comes within LEVEL_CLEAR of its active")
+        self.pins = {net: -PIN_OFFSET - index * PIN_PITCH for index, net in enumerate(self.inputs)} if pins else {}
+        self.left = min(self.pins.values()) - VIA_END if self.pins else -self.source
+        self.right = self.count * self.pitch + self.source
+
+    def contacts(self, net):
+        return [index for index, one in enumerate(self.chain.nets[::2]) if one == net]
+
+    def contact_x(self, x, index):
+        return x + index * self.pitch
+
+    def draw(self, frame, x):
+        """Draw with contact 0 at local x; returns each gate net's pin terminal, x in the block, when drawn with pins."""
+        style, rail = self.style, RAILS[self.kind]
+        for index, name in enumerate(self.chain.names):
+            frame.place(name, self.variant.name, self.contact_x(x, index) - self.source, self.bottom)
+        half = max(STRIP_HALF, -(-METAL1_AREA // (10 * self.height)) * 5)
+        for index, net in enumerate(self.chain.nets[::2]):
+            centre = self.contact_x(x, index)
+            if net != rail:
+                frame.rect("Metal1", centre - half, self.bottom, centre + half, self.top)
+            elif self.kind == "nmos":
+                frame.rect("Metal1", centre - STRIP_HALF, 0, centre + STRIP_HALF, self.bottom)
+            else:
+                frame.rect("Metal1", centre - STRIP_HALF, self.top, centre + STRIP_HALF, style.height)
+        if self.kind == "pmos":
+            frame.rect("pSD", x - self.source - IMPLANT_MARGIN, self.bottom - IMPLANT_OVERHANG,
+                       x + self.right + IMPLANT_MARGIN, style.implant_edge)
+        pins = {}
+        for net in self.inputs:
+            pin = self.draw_gate(frame, x, net)
+            if pin is not None:
+                pins[net] = pin
+        return pins
+
+    def draw_gate(self, frame, x, net):
+        level = self.levels[net]
+        edge = self.top if self.kind == "nmos" else self.bottom
+        fingers = [index for index in range(self.count) if self.chain.nets[2 * index + 1] == net]
+        first = last = None
+        for run in runs(fingers):
+            left = self.contact_x(x, run[0]) + self.gate_offset
+            right = self.contact_x(x, run[-1]) + self.gate_offset
+            frame.rect("GatPoly", left - POLY_PAD, level - POLY_PAD, right + POLY_PAD, level + POLY_PAD)
+            for index in run:
+                centre = self.contact_x(x, index) + self.gate_offset
+                frame.rect("GatPoly", centre - GATE_HALF, min(edge, level), centre + GATE_HALF, max(edge, level))
+                frame.square("Cont", centre, level, CONTACT)
+            first = left if first is None else min(first, left)
+            last = right if last is None else max(last, right)
+        if not self.with_pins:
+            frame.rect("Metal1", first - CONTACT_END, level - STRIP_HALF, last + CONTACT_END, level + STRIP_HALF)
+            return None
+        pin = x + self.pins[net]
+        frame.rect("Metal1", pin - VIA_END, level - STRIP_HALF, last + CONTACT_END, level + STRIP_HALF)
+        frame.rect("Metal1", pin - VIA_END, level - VIA_STRIP, pin + VIA_END, level + VIA_STRIP)
+        frame.square("Via1", pin, level, VIA)
+        return Terminal(frame.point(pin, 0)[0], level - VIA_END, level + VIA_END)
+
+
 # TIES
 class TiePlan:
-    """A substrate tie and a well tie stacked in one column: the substrate tie at ptap_y, joined to the VSS rail, the well tie on the VDD rail."""
+    """A substrate tie and a well tie stacked in one column: the substrate tie at ptap_y, joined to the VSS rail, the
+    well tie on the VDD rail or at ntap_y, joined to it."""
 
-    def __init__(self, templates, style, ptap_y=0):
+    def __init__(self, templates, style, ptap_y=0, ntap_y=None):
         self.style, self.ptap_y = style, ptap_y
+        self.ntap_y = style.height if ntap_y is None else ntap_y
         self.ptap = device("ptap1", 0.72, 0.30)
         self.ntap = device("ntap1", 0.78, 0.30)
         for variant in (self.ptap, self.ntap):
@@ -335,7 +442,9 @@ class TiePlan:
             if self.ptap_y:
                 frame.rect("Metal1", x - STRIP_HALF, 0, x + STRIP_HALF, self.ptap_y)
         if well:
-            frame.place(f"{name}_WELL", self.ntap.name, x - self.ntap.w_nm // 2, style.height - self.ntap.l_nm // 2)
+            frame.place(f"{name}_WELL", self.ntap.name, x - self.ntap.w_nm // 2, self.ntap_y - self.ntap.l_nm // 2)
+            if self.ntap_y != style.height:
+                frame.rect("Metal1", x - STRIP_HALF, self.ntap_y, x + STRIP_HALF, style.height)
 
 
 # ROUTING
@@ -413,7 +522,7 @@ class Router:
         for terminal in route.terminals:
             if terminal.fixed is not None:
                 continue
-            frame.square("Via2", terminal.x, y, VIA)
+            frame.square(terminal.cut, terminal.x, y, VIA)
             if not terminal.drawn:
                 extend(frame, terminal, y)
 

@@ -3,8 +3,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from oshen_tile.benches import (BenchError, butterfly, cap_bank, column_drive, mirror_ratio, pair_offset, read_values,
-                                row_drive, write_sweep)
+from oshen_tile.benches import (BenchError, bl_precharge, bl_write, butterfly, cal_path, cap_bank, column_drive,
+                                mirror_ratio, pair_offset, read_values, row_drive, write_sweep)
 from oshen_tile.cells.bitcell import SIZES
 from oshen_tile.tech import kit
 
@@ -161,6 +161,12 @@ def run_bench(bench, corner, sample, netlist, folder, edit=None):
             return row_drive.figures(folder, VDD), cpu
         if bench == "column_drive":
             return column_drive.figures(folder, VDD), cpu
+        if bench == "bl_write":
+            return bl_write.figures(folder, VDD), cpu
+        if bench == "bl_precharge":
+            return bl_precharge.figures(folder, VDD), cpu
+        if bench == "cal_path":
+            return cal_path.figures(folder, VDD, folder / "ngspice.log"), cpu
     except BenchError as error:
         raise StudyError(f"{bench} in {folder}: {error}") from None
     raise StudyError(f"no post script for bench {bench}")
