@@ -4,7 +4,7 @@ oshen-tile is a Python library of laygo2 templates, grids and layout primitives 
 
 The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio, capacitor-bank step and pair offset.
 
-The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md). The bitline periphery and a trimmed StrongARM sense amplifier follow, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
+The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path (doc/bitline_periphery.md). A trimmed StrongARM sense amplifier follows, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
 
 ## Building and testing
 
