@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts test test-code test-signoff thresholds sizing cell-studies bench-studies characterise clean
+.PHONY: all layouts test test-code test-signoff test-figures check-guard-ring thresholds sizing cell-studies bench-studies characterise clean
 
 all: layouts
 
@@ -32,14 +32,21 @@ build/cells.done: build/templates/templates.json $(SOURCES)
 layouts: build/cells.done
 
 # TESTS
-test: test-code test-signoff
+test: test-code test-signoff test-figures
 
 test-code: layouts
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --ignore=tests/figures
 
 test-signoff: test-code
 	signoff run signoff/tile.toml
 	signoff run signoff/primitives.toml
+
+test-figures: test-signoff
+	$(PY) -m pytest -q tests/figures
+
+# LAYOUT CHECKS
+check-guard-ring: layouts
+	$(PY) -m oshen_tile.checks.guard_ring build/gds/sense_amp.gds
 
 # STUDIES
 thresholds: $(VENV)/installed

@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -23,7 +23,7 @@ The first review listed only the findings it judged serious and graded them no f
      - With the range at 3.5 sigma of the untrimmed offset and a plain search, the residual row passes only for a small sigma, and the MSB fault is then caught in under half of the seed sets. The trim step also moves by about 0.6x to 1.6x across corners, which narrows the window further.
      - serious
      - The calibration ends on the nearer bracketing code. The step is measured at every corner first, taken from the residual budget where it is largest, and the range is taken from where it is smallest. The reach without the MSB is measured. The MSB fault is tried with the fixed seeds before it lands, aimed at the offset row with the smallest halved range, and the trim-seed test predicts the faulted figure and lists a miss where it cannot exceed 10 mV.
-     - Not built yet, sense amplifier issue (the sense_trim bench, the trim_msb_dropped fault and the trim-seed test).
+     - sense_trim and the offset rows in ``signoff run signoff/tile.toml``, the fault trim_msb_dropped aimed at offset_cold, and tests/figures/test_trim_range_seeds.py with tests/test_trim_seeds.py (Sense amplifier, sections Sizing and Results). The fault was tried before it landed with ``signoff sim`` at ss_cold on a patched copy, where offset_cold gave 21.8 mV.
    * - R3 DC write margin
      - A DC sweep of WWL flips the cell at 0.3 to 0.4 V at every corner, a margin near 450 mV, while a cell of trial sizing did not write a 1 in a 10 ns pulse at full WWL at ss and -40 C.
      - serious
@@ -83,7 +83,7 @@ The first review listed only the findings it judged serious and graded them no f
      - The trim step follows the input overdrive (7.4 mV at 0.75 V against 3.6 mV at 0.55 V at ss and -40 C in a simple StrongARM), so a VREF chosen later can halve the trim range after the offset rows are met.
      - medium
      - VREF is fixed now at VDD - 100 mV within 10 mV. The trim is measured there, and both ends of the tolerance run in ``make characterise``.
-     - Not built yet, sense amplifier issue, and characterisation issue for the tolerance ends.
+     - The sizing part: the step and untrimmed offset at VREF = 0.7 V on the schematic at every short-form corner (Sense amplifier, section Sizing). The tolerance ends: not built yet, characterisation issue.
    * - S5 Passive crossing changes nothing
      - The kit's res and cap corners set only the resistor and MIM models, which no block uses, and extracted wiring has no corner. The crossing would then repeat ss and -40 C, while the wiring (1.93 fF on QB) decides wm1 there.
      - medium
@@ -197,8 +197,8 @@ The first review listed only the findings it judged serious and graded them no f
    * - V3 Bank step moves with the latch
      - The bench takes small-signal capacitance with the nodes at VDD. With the nodes at 0.4 V the step at tt fell from 1.35 to 0.80 fF, over a fall from 0.8 to 0.4 V it was 1.18 fF, and the off plates float at a level that leakage sets (0.154, 0.419 and 0.002 V at tt, ss_cold and ff_hot), which at ff_hot climbs to 0.21 V over 100 reads.
      - high
-     - Kept as stated in Layout primitives, section Limits of the gallery. The trim step in mV is measured on the latch by the sense amplifier's sense_trim bench, which must bracket the idle and cycled plate levels or give the off plates a defined level.
-     - Not built yet, sense amplifier issue.
+     - Kept as stated in Layout primitives, section Limits of the gallery. The sense amplifier's bank drives every plate with an inverter, so no plate floats, and its step in mV is measured on the latch by sense_trim.
+     - sense_trim in ``signoff run signoff/tile.toml`` (Sense amplifier, section Trim bank).
    * - V4 Switch resistance unseen
      - A 5 kOhm resistance in series with bit 3's switch passed every row at 100 MHz, and the deck's comment put the on switch's pole near 10 GHz, where the step is in fact 7% lower at 2 GHz and 32% lower at 5 GHz at tt.
      - medium
@@ -217,8 +217,8 @@ The first review listed only the findings it judged serious and graded them no f
    * - V7 Pair offset at the wrong current
      - The pair bench reads the offset with each half diode-connected at 20 uA, where a StrongARM input pair at the start of evaluation carries 271 uA a half; there the sigma over the same 16 seeds was 7.44 mV against 6.94 mV.
      - low
-     - The row's text states the current. The sense amplifier's own offset comes from its trim bench.
-     - Row pair_offset (stretch) at 4eb4d5b.
+     - The row's text states the current. The sense amplifier's own offset comes from its trim bench, at the latch's own current.
+     - Row pair_offset (stretch) at 4eb4d5b, and the rows offset_untrimmed, offset_untrimmed_cold and offset_untrimmed_hot of sense_trim.
    * - V8 Sizes with no bench
      - mirror_p_1to2, the arrays and pair_p_2d had no bench, the mirror ran at one current with S and B on the rail, and the hand checks ran only at tt.
      - low
@@ -354,3 +354,48 @@ The first review listed only the findings it judged serious and graded them no f
      - not graded
      - None yet: the pMOS charges while its gate still falls, which the step model leaves out. A second run of the gates and one pMOS into the column's capacitance as one capacitor gives 0.806 ns, which misses too and is not analysed yet.
      - tests/test_periphery_hand_checks.py, test_precharge_matches_step_model and test_precharge_matches_lumped_column, listed as plan:miss:precharge_step_hand and plan:miss:precharge_lumped_hand.
+   * - A1 Kickback from a floating bitline
+     - At tt, sample 5, code 7, INP on 25 fF fed through 1 GOhm moved the trip point from +2.35 mV to +124 mV, because INP fell from 0.700 to 0.498 V within 400 ps of SAE rising while INN stayed stiff. With 25 fF on INN as well it was 0.01 mV.
+     - high
+     - None yet. The bench drives both inputs from ideal sources, as the calibration through VCAL nearly does, while a read leaves INP floating on the column. The fix must present matched impedances to both inputs, or cut the input gate area, or calibrate in the read's own state, and the read-current and pattern benches must show the result.
+     - tests/test_sense_trim_bench.py, test_floating_input_keeps_the_trip_point, listed as plan:miss:sense_kickback. Not built yet, tile and pattern issues.
+   * - A2 Offset at ff_hot near the limit
+     - With the 0.2 / 0.13 um unit, ff_hot gave 11.61 mV over 20 samples with steps of 10.6 to 16.2 mV. With the 0.15 / 0.13 um unit it gave 9.73 mV, 0.27 mV inside the row.
+     - high
+     - The unit is now the kit's least width. A smaller step at ff_hot needs a fifth bit or a trim whose weight moves less with the corner, which the specification's 4-bit bank does not allow.
+     - offset_hot in ``signoff run signoff/tile.toml`` (Sense amplifier, Results).
+   * - A3 Trim reach at ss_cold about 2 sigma
+     - With the 0.15 um unit, ss_cold sample 9 has an untrimmed offset of 23.3 mV, ends on code 0 and keeps 2.97 mV. The halved reach is 8 to 9 mV against an untrimmed sigma of 10.6 mV.
+     - medium
+     - None. The step moves by 3.5 to 4 times between ss_cold and ff_hot, and the unit is sized for ff_hot.
+     - offset_cold and the stretch rows offset_untrimmed_cold and trim_reach_half_cold in ``signoff run signoff/tile.toml``.
+   * - A4 CPU time over 10 s a sample
+     - Two runs at a time, the bench of 15:07 took up to 17.3 s a sample at ff_hot and 15.9 s at ss_cold.
+     - high
+     - The resolve run now takes 50 ps steps and the hold run 0.5 ns steps, and codes 7, 8 and 0 start from a bracket that the step predicts.
+     - The CI ledger's sense_trim stage (doc/ci-ledger.md). A sample on the extracted cell still took 16.4 CPU-seconds at tt with other runs on the machine, listed as plan:miss:sense_trim_cpu.
+   * - A5 Decision rule against DOUT
+     - At ss_cold, sample 0, code 7, the bench's rule (the latch node that has fallen further 0.8 ns after SAE rises) put the trip point at -1.22 mV, and DOUT after SAE falls at +0.58 mV. At ff_hot the gap was 0.42 mV and at tt 0.09 mV.
+     - medium
+     - None yet. Reading DOUT needs a 4 ns pulse at ss_cold and about three times the CPU time of the present comparison. The residual offset at ss_cold may be up to 1.8 mV off.
+     - Not built yet, listed in the closing note of this issue.
+   * - A6 DOUT mid-rail after a small input at ss_cold
+     - At ss_cold, sample 9, a decision at -0.77 mV of offset left DOUT at 0.252 V 10 ns after SAE fell.
+     - medium
+     - None yet. The bench's hold run now keeps SAE low and leaves the hold current out when DOUT has not settled. The output latch must regenerate faster, or SET and CLEAR must act only once a latch node is well below threshold.
+     - Not built yet, tile issue (the pattern's read timing).
+   * - A7 Hold current was a settling transient
+     - The bench's first hold run, one decision and then 10 ns with SAE low, gave 61.3 nA at tt while the TAIL node still charged. The DC operating point gives 0.34 nA.
+     - not graded
+     - The hold run keeps SAE low for 20 ns and averages the last 5 ns, which gives 0.34 nA at tt.
+     - sense_hold (stretch) in ``signoff run signoff/tile.toml``.
+   * - A8 Stuck amplifier refused for the wrong reason
+     - With INP's gates on VDD the run was refused for a line printed twice, not for the bracket.
+     - low
+     - The bench prints the count of failed brackets once and skips the resolve run after a failure, and the post script reads that count first.
+     - tests/test_sense_trim_bench.py, test_stuck_amplifier_is_refused.
+   * - A9 SAE edge moves the offset
+     - At tt, sample 5, code 7, the trip point was 2.35 mV with a 30 ps SAE edge, 2.15 mV with 300 ps and 1.00 mV with 1 ns.
+     - low
+     - None yet. The pattern bench drives SAE with the edge of its own source, and the Liberty view must state the edge the calibration assumes.
+     - Not built yet, tile issue (the Liberty view).

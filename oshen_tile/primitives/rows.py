@@ -151,18 +151,9 @@ class RowDrawing:
             x = right_edge + space
 
         # GATE CONTACTS
-        contact_y = base - GATE_CONTACT
         for centre, net, shape in gates:
             track = base + gate_tracks[net]
-            pad_half = max(150, shape["length"] // 2)
-            self.rect("GatPoly", centre - pad_half, contact_y - 150, centre + pad_half, contact_y + 150)
-            # A narrow device's gate ends above the pad, so a strip of gate width joins them
-            if base + shape["gate_bottom"] > contact_y + 150:
-                half = shape["length"] // 2
-                self.rect("GatPoly", centre - half, contact_y, centre + half, base + shape["gate_bottom"] + 10)
-            self.drawing.poly_contact(centre, contact_y)
-            self.rect("Metal1", centre - STRIP_HALF, track, centre + STRIP_HALF, contact_y + 130)
-            self.via1(centre, track)
+            self.gate_contact(centre, base, track, shape)
             self.track(net, track, centre)
 
         # SOURCE AND DRAIN STRIPS
@@ -176,6 +167,19 @@ class RowDrawing:
             self.wells.append((-WELL_MARGIN, base - WELL_MARGIN, x - space + WELL_MARGIN, base + height + WELL_MARGIN))
         self.rows.append(Row(islands, placed))
         self.top = base + max(contact_tracks.values()) + VIA_PAD
+
+    def gate_contact(self, centre, base, track, shape):
+        """The gate's pad below the active, its contact and a Metal1 strip down to the gate track."""
+        contact_y = base - GATE_CONTACT
+        pad_half = max(150, shape["length"] // 2)
+        self.rect("GatPoly", centre - pad_half, contact_y - 150, centre + pad_half, contact_y + 150)
+        # A narrow device's gate ends above the pad, so a strip of gate width joins them
+        if base + shape["gate_bottom"] > contact_y + 150:
+            half = shape["length"] // 2
+            self.rect("GatPoly", centre - half, contact_y, centre + half, base + shape["gate_bottom"] + 10)
+        self.drawing.poly_contact(centre, contact_y)
+        self.rect("Metal1", centre - STRIP_HALF, track, centre + STRIP_HALF, contact_y + 130)
+        self.via1(centre, track)
 
     def via1(self, x, y):
         self.drawing.square("Via1", x, y, VIA)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from oshen_tile.benches import (BenchError, bl_precharge, bl_write, butterfly, cal_path, cap_bank, column_drive,
-                                mirror_ratio, pair_offset, read_values, row_drive, write_sweep)
+                                mirror_ratio, pair_offset, read_values, row_drive, sense_trim, write_sweep)
 from oshen_tile.cells.bitcell import SIZES
 from oshen_tile.tech import kit
 
@@ -167,6 +167,8 @@ def run_bench(bench, corner, sample, netlist, folder, edit=None):
             return bl_precharge.figures(folder, VDD), cpu
         if bench == "cal_path":
             return cal_path.figures(folder, VDD, folder / "ngspice.log"), cpu
+        if bench == "sense_trim":
+            return sense_trim.figures(folder / "ngspice.log", VDD), cpu
     except BenchError as error:
         raise StudyError(f"{bench} in {folder}: {error}") from None
     raise StudyError(f"no post script for bench {bench}")

@@ -4,7 +4,7 @@ oshen-tile is a Python library of laygo2 templates, grids and layout primitives 
 
 The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio, capacitor-bank step and pair offset.
 
-The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path (doc/bitline_periphery.md). A trimmed StrongARM sense amplifier follows, then a 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet).
+The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path (doc/bitline_periphery.md). `sense_amp` is a trimmed StrongARM sense amplifier with its calibration bench and our own guard-ring and dummy check (doc/sense_amp.md). A 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet) follows.
 
 ## Building and testing
 
@@ -15,17 +15,18 @@ make
 make test
 ```
 
-`make` creates .venv, cuts every template and writes every layout and netlist into build/, the gallery's included. `make test` runs in two steps, and make stops at the first that fails.
+`make` creates .venv, cuts every template and writes every layout and netlist into build/, the gallery's included. `make test` runs in three steps, and make stops at the first that fails.
 
 1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv, and `signoff run signoff/primitives.toml` for the gallery.
+3. pytest on tests/figures, the tests of our own figures, which read the tile's report and values. The first is the trim-seed test of the sense amplifier.
 
 The tile's run simulates the benches of benches/ on the extracted cells and drivers at every short-form corner, and plants the faults of tests/faults in a copy of the project.
 The gallery's run has limits of our own and no pending rows, so it must end in SIGNOFF PASS.
 A bench's post script (`python3 -m oshen_tile.benches.NAME`) reads what the deck wrote and prints its figures.
 It runs on the machine's python3, outside .venv, so oshen_tile/benches imports only the standard library, and a test holds it to that.
 
-The checks belong to signoff, and we do not test them again. The tests of our own figures that read the report will join as a third step once the first of them exists, which will be the trim-seed test of the sense amplifier. They read the report through oshen_tile/report.py, which raises ReportError when a file is missing or cannot be read and marks a file as stale when it is older than build/gds and build/spice.
+The checks belong to signoff, and we do not test them again. The tests of our own figures in the third step read the report through oshen_tile/report.py, which raises ReportError when a file is missing or cannot be read and marks a file as stale when it is older than build/gds and build/spice.
 
 CI runs .ci/run, which installs the Debian packages it uses where they are missing, checks that the machine tools are on PATH, calls `make test` and then prints signoff/pending.
 
