@@ -4,37 +4,33 @@ CI runs `.ci/run` on a clean clone of main with an empty HOME. We time it on two
 
 ## Stages
 
-The run below is `.ci/run` on a clean clone of commit 4a9b898, on 2026-12-24, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the gallery, and exit status 0. Our own schematic runs of the bitline periphery took five of the other six cores for part of it, so its times may read high.
+The run below is `.ci/run` on a clean clone of commit 3ffa00c, on 2026-12-24, with `taskset -c 0,1` and an empty HOME. It ended with SIGNOFF OPEN for the tile and SIGNOFF PASS for the gallery, and exit status 0. A layout helper and our own sense_trim runs used the other six cores for parts of it, so its times may read high.
 
 | Stage | What runs | Time (s) |
 |---|---|---|
-| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 31.6 |
-| make | variant list, template cut under `klayout -zz`, bitcell_9t, bitcell_9t_2x2, row_driver, column_driver and the ten gallery cells | 9.1 |
-| pytest | `pytest -q`, 703 tests and two listed misses, with one template cut, the short ngspice runs of the bench, fault, study and hand-check tests, and the drivers' two schematic benches at tt | 161.8 |
-| signoff, tile | `signoff run signoff/tile.toml`, whole | 589.5 |
-| tile, drc | kit KLayout decks on four cells | 17.6 |
-| tile, lvs | Magic extraction and netgen on four cells | 8.0 |
-| tile, pex | Magic extraction of four cells | 7.9 |
-| tile, spec | butterfly and write_sweep, 7 corners with 16 samples each, 224 runs; row_drive and column_drive at 7 corners, 14 runs; the cell area rows | 475.4 |
-| tile, faults | write_feedback_kept: the copy, `make layouts` and 112 write_sweep runs | 113.3 |
-| signoff, gallery | `signoff run signoff/primitives.toml`, whole | 39.2 |
-| gallery, drc | kit KLayout decks on the ten cells | 21.9 |
-| gallery, lvs | Magic extraction and netgen on the ten cells | 6.7 |
-| gallery, pex | Magic extraction of the ten cells | 6.7 |
-| gallery, spec | mirror_ratio, mirror_ratio_p, cap_bank and pair_offset, 3 corners each and 16 samples at tt, 76 runs | 38.3 |
-| lock, lef, rebuilt, goals | file checks, nothing to run for the rest | 0.3 |
-| pending | printing signoff/pending | 0.0 |
-| total | | 831.6 |
+| install | `python3 -m venv .venv` and `pip install -e .` from PyPI, no cache | 40 |
+| make | variant list, template cut under `klayout -zz`, every cell of the tile and the ten gallery cells | 16 |
+| pytest | `pytest -q --ignore=tests/figures`, 971 tests and five listed misses, with the short ngspice runs of the bench, fault, study and hand-check tests and three sense_trim runs on the schematic | 442 |
+| signoff, tile | `signoff run signoff/tile.toml`, whole | 1802 |
+| tile, drc | kit KLayout decks on eight cells | 34 |
+| tile, lvs | Magic extraction and netgen on eight cells | 17 |
+| tile, pex | Magic extraction of eight cells | 16 |
+| tile, spec | butterfly and write_sweep, 7 corners with 16 samples each, 224 runs; row_drive, column_drive, bl_write, bl_precharge and cal_path at 7 corners, 35 runs; sense_trim with 40 samples at tt and 20 at ss_cold and ff_hot, and sample 0 at each, 83 runs; the cell area rows | 1521 |
+| tile, faults | write_feedback_kept with 112 write_sweep runs, trim_msb_dropped with 20 sense_trim runs at ss_cold, and guard_ring_removed and input_dummies_removed, each a copy, `make layouts` and our guard-ring check | 280 |
+| signoff, gallery | `signoff run signoff/primitives.toml`, whole | 38 |
+| figures | `pytest -q tests/figures`, the trim-seed test | 1 |
+| pending | printing signoff/pending | 0 |
+| total | | 2340 |
 
 The drc, lvs and pex checks run in parallel on the two cores, and spec and faults run after them.
-The previous ledger run, at 2026b66, took 334.0 s. The drivers add their two benches, 14 runs that take about 36 CPU-seconds each for the row and 7 for the column, and their two schematic runs and hand checks add about two minutes to pytest.
-The gallery's spec took 38.3 s against 22.5 s at 2026b66 with the same benches and samples, and the tile's faults 113.3 s against 80.6 s; we put most of that on the other cores' load, and did not run the two commits side by side.
-The ledger runs before that, at 88b7407, bdf87bd and 1f9e5c4, took 249.1, 208.2 and 55.4 s.
+The previous ledger run, at 4a9b898, took 831.6 s, without the bitline periphery and the sense amplifier.
+We did not time the periphery's benches apart, and the spec stage grew by 1046 s in all.
+sense_trim takes most of it: one sample on the extracted cell took 16.4 CPU-seconds at tt in our own run (plan:miss:sense_trim_cpu), so its 83 runs come to about 11 minutes on two cores, and the fault's 20 runs to about 3 more.
 
 ## Budget
 
 | Item | Time on two cores |
 |---|---|
-| This run | 831.6 s |
+| This run | 2340 s (39.0 min) |
 | Budget | 45 min |
 | Hard limit | 60 min |

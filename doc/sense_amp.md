@@ -125,7 +125,7 @@ The halved range is smallest at ss_cold, so the trim_msb_dropped fault is aimed 
 
 ## Results
 
-These figures come from `signoff sim signoff/tile.toml sense_trim` on the extracted cell, at each corner with the rows' samples, on the working tree of the commit that adds the cell, before its CI run.
+These figures come from `signoff sim signoff/tile.toml sense_trim` on the extracted cell, at each corner with the rows' samples, on the working tree of commit 3ffa00c before it was committed. The clean-clone CI run of 3ffa00c (CI ledger) gave the same three offset figures and the same sense_output, sense_step and sense_hold figures.
 DRC, LVS and extraction were clean in `signoff run signoff/tile.toml --only drc,lvs,pex` on the same layout.
 
 | Row | Limit | tt (40 samples) | ss_cold (20) | ff_hot (20) |
@@ -145,6 +145,7 @@ The extraction gives LATCH_P and LATCH_N 14.09 and 13.90 fF of wiring, because t
 The weaker trim narrows the steps, so the residual rows pass with room at ff_hot, but samples at codes 0 and 15 show that the range is spent at tt and ss_cold, and the residual reaches 6.5 mV there.
 The same load makes the amplifier slow: 10 mV resolves in 4.7 ns at tt, and at ss_cold two of the three 4 ns pulses ended with DOUT on the wrong side (plan:miss:sense_output_extracted).
 A shorter floorplan with the output logic beside the latch is the next change, and it will move the step back toward the schematic's, so the three offset rows must be run again with it.
+One such floorplan was drawn and not kept: it put the reset and latch pMOS just above the pair and SET and CLEAR beside the units, and cut LATCH_P and LATCH_N to 9.01 and 9.15 fF. With it the search never chose a code above 7 at any corner, and offset gave 29.9 mV at tt, 26.4 mV at ss_cold and 35.5 mV at ff_hot in `signoff sim` on the extracted cell, so the MSB had lost its effect there. We have not found why yet.
 
 The trim_msb_dropped fault was tried before it landed, on a patched copy of this tree with `signoff sim` at ss_cold and 20 samples: offset_cold gave 21.8 mV, so the fault fails its row.
 From the clean run's per-sample values, oshen_tile/studies/trim_seeds.py predicts 10.8 mV at ss_cold with the MSB removed, with 14 of 20 samples beyond the halved reach.
