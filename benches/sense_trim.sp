@@ -62,9 +62,9 @@ alter @vsae[pulse] = [ 0 $&supply 0.1n 30p 30p 4n 8n ]
 alter @vstep[pulse] = [ 0 0.02 7.9n 10p 10p 8n 16n ]
 
 * SEARCH FROM THE MSB
-* A comparison reads the latch nodes 0.8 ns after SAE rises. The side that has fallen further gives the
-* decision even where the latch has not yet regenerated fully, which happens only within a fraction of a mV
-* of the trip point at ss and -40 C.
+* A comparison reads the latch nodes 0.8 ns after SAE rises, and the side that has fallen further gives the
+* decision, to keep a sample within its CPU time. At ss and -40 C on the schematic this rule and DOUT put the
+* trip point 1.8 mV apart, because the latch has not regenerated fully by then.
 let code = 0
 let weight = 8
 while weight >= 1

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from oshen_tile.cells.drivers import MODELS, RAILS, DriverError, gate
+from oshen_tile.cells.drivers import LENGTH, MODELS, RAILS, DriverError, gate
 
 TRIM_BITS = 4
 PORTS = ["INP", "INN", "SAE"] + [f"TRIM{b}" for b in range(TRIM_BITS)] + ["DOUT", "LATCH_P", "LATCH_N", "VDD", "VSS"]
@@ -17,7 +17,7 @@ class Device:
     source: str
     width: float               # um, one finger
     fingers: int
-    length: float = 0.13
+    length: float = LENGTH
 
     def devices(self):
         """(name, drain, gate, source, bulk, model, width, length) of every finger."""
@@ -109,7 +109,7 @@ def netlist():
     for part in parts():
         for found in part.devices():
             name, drain, gate_net, source, bulk, model, width = found[:7]
-            length = found[7] if len(found) > 7 else 0.13
+            length = found[7] if len(found) > 7 else LENGTH
             lines.append(f"X{name} {drain} {gate_net} {source} {bulk} {model} w={width:.3f}u l={length:.3f}u ng=1")
     lines.append(".ends sense_amp")
     return "\n".join(lines) + "\n"
