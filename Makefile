@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts test test-code test-signoff test-figures check-guard-ring thresholds sizing cell-studies bench-studies characterise clean
+.PHONY: all layouts test test-code test-signoff test-figures check-guard-ring thresholds sizing trim-reach cell-studies bench-studies characterise clean
 
 all: layouts
 
@@ -69,7 +69,13 @@ bench-studies: build/extracted/bitcell_9t.spice
 	$(PY) -m oshen_tile.studies.write_window
 	$(PY) -m oshen_tile.studies.write_window --corners ss_cold --pulse 10
 
-characterise: layouts thresholds sizing cell-studies bench-studies
+build/extracted/sense_amp.spice: build/cells.done
+	signoff extract signoff/tile.toml sense_amp
+
+trim-reach: build/extracted/sense_amp.spice
+	$(PY) -m oshen_tile.studies.trim_reach
+
+characterise: layouts thresholds sizing cell-studies bench-studies trim-reach
 	signoff run signoff/tile_full.toml
 
 clean:

@@ -19,7 +19,7 @@ make test
 
 1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv, and `signoff run signoff/primitives.toml` for the gallery.
-3. pytest on tests/figures, the tests of our own figures, which read the tile's report and values. The first is the trim-seed test of the sense amplifier.
+3. pytest on tests/figures, the tests of our own figures, which read the tile's report and values. The first is the trim-seed test of the sense amplifier, and another compares the extracted amplifier's trim reach with a hand figure.
 
 The tile's run simulates the benches of benches/ on the extracted cells and drivers at every short-form corner, and plants the faults of tests/faults in a copy of the project.
 The gallery's run has limits of our own and no pending rows, so it must end in SIGNOFF PASS.
@@ -97,8 +97,9 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 | `make sizing` | bit-cell sizing from write and hold margin at every corner | doc/bitcell_sizing.md |
 | `make cell-studies` | write margin of the extracted cell against the schematic, hold leakage, the DC write flip point against the timed margin, and the half-select study with WL along the column | doc/bitcell_9t.md, doc/dc_write.md, doc/column_wordline.md |
 | `make bench-studies` | the write sweep's judge at 3, 50 and 300 ns after the pulse, and a scan of every WWL level from 0 to 1.5 V in 10 mV for windows in which a higher level fails to write, at the bench's pulses and at 10 ns at ss_cold | doc/bitcell_benches.md |
+| `make trim-reach` | the sense amplifier's trim reach without its MSB at tt against a hand figure from the unit and node capacitance, on the schematic and the extracted cell | doc/sense_amp.md |
 
-`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
+`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, and `make trim-reach` the same for sense_amp, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
 ## Repository
 

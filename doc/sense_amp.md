@@ -153,6 +153,34 @@ tests/figures/test_trim_range_seeds.py makes the same prediction from each CI ru
 
 Our guard-ring check passes on the drawn cell, and each of the patches guard_ring_removed and input_dummies_removed makes it fail while DRC and LVS still pass, on a patched copy.
 
+## Trim reach by hand
+
+When SAE rises, each latch node falls at the current of its input device over the node's capacitance, and the side that falls first wins.
+A capacitance C + dC on LATCH_P against C on LATCH_N is balanced by the input at which I_P / (C + dC) = I_N / C, so the offset is (dC / C) times Id / gm of one input device.
+Half the span of codes 0 to 7 is 7 units of imbalance, so the hand figure is 7 dC / C x Id / gm.
+oshen_tile/studies/trim_reach.py takes each part from a small ngspice run at tt without mismatch:
+
+- dC, the unit's gate charge as its gate falls 20 mV from VDD with its plate at VSS, less the same with its plate at VDD, over 20 mV,
+- C, the charge that each latch node gives up as both fall 20 mV from VDD together, at code 7 with SAE high and both inputs at VSS so that no path conducts, over 20 mV, the mean of the two nodes,
+- Id / gm of the input pair and its tail with SAE high, both drains at VDD and the inputs 1 mV either side of VREF.
+
+Each charge is taken from ramps of 1 and 2 ns, and twice the first less the second drops any conducted charge.
+The measured figure is trim_reach_half_mv of sense_trim at tt, sample 0, on the same netlist.
+The comparison fails when measured over hand lies outside 1/1.5 to 1.5, which catches a factor of 2 and a bank wired in the wrong sense.
+`make trim-reach` prints the table below, and on the working tree of the commit that adds this section it gave:
+
+| View | dC (fF) | C (fF) | Id / gm (V) | Hand (mV) | Measured (mV) | Ratio |
+|---|---|---|---|---|---|---|
+| schematic | 0.1019 | 9.05 | 0.1536 | 12.10 | 16.65 | 1.38 |
+| extracted | 0.1019 | 19.64 | 0.1536 | 5.58 | 6.79 | 1.22 |
+
+The extracted node carries 10.6 fF more than the schematic's, which the hand figure turns into the drop from 17 to 7 mV of reach, so the wiring alone accounts for the weaker extracted trim.
+The hand figure lies 18 to 28% below the measured one in both views. It takes Id / gm at the start of the decision, and as the drains fall the input devices leave saturation, their gm / Id falls and the capacitance imbalance weighs more.
+tests/test_trim_reach_hand.py makes the schematic comparison in `make test`'s first step, and tests/figures/test_trim_reach_extracted.py makes the extracted one on signoff's own extraction in the third step.
+
+One more reading bears on the compact floorplan that was not kept. Before we rebuilt the cells for this section, build/extracted still held that floorplan's extraction, and the same study gave C = 14.94 fF there, a hand figure of 7.33 mV and a measured 5.76 mV, a ratio of 0.79.
+So that floorplan lost more trim than its node capacitance explains, which points at coupling of the plates or of the drain nodes onto the latch nodes rather than at the load. We have not checked this.
+
 ## Weaknesses
 
 - A floating input moves the trip point by far more than the trim's range: at tt, INP on 25 fF fed through 1 GOhm moved it from +2.35 to +124 mV (plan:miss:sense_kickback). The bench drives both inputs from ideal sources.
