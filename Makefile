@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts test test-code test-signoff test-figures check-guard-ring thresholds sizing trim-reach cell-studies bench-studies characterise clean
+.PHONY: all layouts pictures test test-code test-signoff test-figures check-guard-ring thresholds sizing trim-reach fill-coupling cell-studies bench-studies characterise clean
 
 all: layouts
 
@@ -30,6 +30,11 @@ build/cells.done: build/templates/templates.json $(SOURCES)
 	touch $@
 
 layouts: build/cells.done
+
+# PICTURES
+# doc/tile.png is committed; this target renews it from the built tile
+pictures: build/cells.done
+	$(PY) -m oshen_tile.picture build/gds/tile_16x16.gds doc/tile.png
 
 # TESTS
 test: test-code test-signoff test-figures
@@ -75,7 +80,10 @@ build/extracted/sense_amp.spice: build/cells.done
 trim-reach: build/extracted/sense_amp.spice
 	$(PY) -m oshen_tile.studies.trim_reach
 
-characterise: layouts thresholds sizing cell-studies bench-studies trim-reach
+fill-coupling: build/cells.done
+	$(PY) -m oshen_tile.studies.fill_coupling
+
+characterise: layouts thresholds sizing cell-studies bench-studies trim-reach fill-coupling
 	signoff run signoff/tile_full.toml
 
 clean:

@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. T1 to T5 come from the section Review of the third revision of Design review of the first plan and carry the severity it gave them. T6 to T14 come from an adversarial review of the assembled tile, which read the tile as built before its fill existed, ran its own cases on the schematic and the GDS, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -63,7 +63,7 @@ The first review listed only the findings it judged serious and graded them no f
      - The column half-select lobe reads high unless BL is set to its worst value. A 256-latch leakage run with no initial state can settle anywhere, while leakage depends on the data.
      - serious
      - The butterfly runs the column half-select with BL at 0 and at VDD. The leakage bench preloads all 0 and all 1 and prints both, so the worse is judged.
-     - Butterfly part: benches/butterfly.sp runs the column half-select with BL at 0 and at VDD, and snm_col_mv is the lesser of the two. tests/test_butterfly.py::test_column_figure_is_the_lesser_bitline_case checks the pick in both orders, and in the run at f4f6576 BL at 0 gave the lower SNM in 7 of 112 samples and the same in 30, at most 4.0 mV apart (Bit-cell benches, section Results). Leakage part: not built yet, tile issue. The hold-leakage study of Bit cell layout, section Hold leakage (``make cell-studies``), takes one cell in each stored state, but it is not the tile's leakage bench.
+     - Butterfly part: benches/butterfly.sp runs the column half-select with BL at 0 and at VDD, and snm_col_mv is the lesser of the two. tests/test_butterfly.py::test_column_figure_is_the_lesser_bitline_case checks the pick in both orders, and in the run at f4f6576 BL at 0 gave the lower SNM in 7 of 112 samples and the same in 30, at most 4.0 mV apart (Bit-cell benches, section Results). Leakage part: benches/leakage.sp preloads every Q to 0 and then to 1 by .ic in one run and prints i_hold_zero_na, i_hold_one_na and the greater as i_hold_na; tests/test_leakage.py checks the pick in both orders, and the leakage row in ``signoff run signoff/tile.toml`` judges the greater (16x16 tile, section Leakage).
    * - S1 Calibration in use is a plain search
      - With both inputs at VREF the tile reads only the offset's sign, so it cannot pick the nearer bracketing code. In the reviewer's quantisation model (untrimmed sigma 20 mV, 40 samples, an 8 mV step) the offset row passes in 99% of seed sets with the nearer code and in 8% with the plain search.
      - high
@@ -308,7 +308,7 @@ The first review listed only the findings it judged serious and graded them no f
      - The cell's boundary starts 255 nm left of its origin, so an array placed at x 0 overlaps the row driver.
      - not graded
      - The tile places the array at x 255 nm when it abuts the row driver.
-     - tests/test_driver_layout.py, test_row_driver_sits_left_of_the_array_rows, holds the driver's right edge at x 0; the placement: not built yet, tile issue.
+     - tests/test_driver_layout.py, test_row_driver_sits_left_of_the_array_rows, holds the driver's right edge at x 0; oshen_tile/tile.py places the array at x 255 nm, tests/test_tile.py checks the row lines against the row driver's labels, and LVS of tile_16x16 in ``signoff run signoff/tile.toml`` passes.
    * - D10 Crossing at a threshold
      - In crossings() of drive.py, ``v0 < level <= v1`` changed to ``v0 <= level < v1`` passed every test.
      - not graded
@@ -399,3 +399,74 @@ The first review listed only the findings it judged serious and graded them no f
      - low
      - None yet. The pattern bench drives SAE with the edge of its own source, and the Liberty view must state the edge the calibration assumes.
      - Not built yet, tile issue (the Liberty view).
+   * - T1 Leakage counted twice
+     - Summing the magnitudes of every pin's current counts VSS's return as well, so the all-0 array alone scores 113.8 nA.
+     - high
+     - i_hold_na is half the sum of the magnitudes of every pin's current, VDD and VSS included.
+     - tests/test_leakage.py, the two-pin case in which VDD supplies what VSS returns; the leakage row in ``signoff run signoff/tile.toml``, 70.74 nA against a hand sum of 70.7 nA (16x16 tile, section Leakage).
+   * - T2 Early-SAE case cannot fail
+     - A delay set from the weak cell still reads a nominal cell correctly at ss and -40 C, so the case gives 0 errors.
+     - medium
+     - A one-read bench sae_early fires SAE before the nominal cell reaches VREF - 10 mV, with a row of its own.
+     - Not built yet, pattern issue.
+   * - T3 Read energy loses the amplifiers
+     - A hold share with only WLEN low still fires the amplifiers and removes about 40% of the figure.
+     - medium
+     - The hold share is a cycle with every control pin at its hold level, and the hand sum includes the latch nodes, trim banks and output latches.
+     - Not built yet, pattern issue.
+   * - T4 Extraction does not see the fill
+     - Magic extracts nothing on the filler purpose, while a Metal5 fill grid on the drawing purpose raised BL0 of the 2x2 array by 6.7%.
+     - medium
+     - The tile note bounds the fill's coupling from a copy with the fill on the drawing purpose and every fill net counted as tied to VSS, and the read-current bench takes the larger load.
+     - oshen_tile/studies/fill_coupling.py with tests/test_fill_coupling.py; 16x16 tile, section Fill coupling, worst muxed column 64.36 fF with the fill against 48.64 fF. The read-current bench: not built yet, pattern issue.
+   * - T5 Weak-cell check at one VREF
+     - The check held the weak 0 below VREF = 0.70 V only, while VREF may lie at 0.69 V.
+     - low
+     - The weak 0 level plus 10 mV lies below VREF - 10 mV and the 1 level minus 10 mV above VREF + 10 mV.
+     - Not built yet, pattern issue.
+   * - T6 Density cannot pass
+     - The unfilled tile failed nine density rules (Activ 13.7%, Metal5 3.3%), and the kit's filler.py drew nothing on a tile without a seal ring.
+     - serious
+     - Our own klayout.db fill, oshen_tile/fill.py, on the kit's filler purpose.
+     - tests/test_fill.py; DRC of tile_16x16 with density = true in ``signoff run signoff/tile.toml`` (16x16 tile, section Fill).
+   * - T7 Weak power grid
+     - Each via stack has one cut a level, the tile had 8 TopVia1 cuts, and the column circuits reach the grid only through the spines, about 20 Ohm on VSS and 27 Ohm on VDD, so the precharge's 0.69 mA peak after a read droops their rails by about 20 mV.
+     - moderate
+     - Each Metal5 strap now meets its TopMetal1 strap through four TopVia1 cuts. Straps over the column circuits, with stacks into their rails, are not drawn, and no bench sees the droop.
+     - The read path's drop by hand in 16x16 tile, section Power grid's drop. The column circuits' droop: not built yet, pattern issue (the pattern bench runs the extracted tile from its pins).
+   * - T8 Simulation time over budget
+     - The reviewer's leakage run on the schematic tile took 18.2 CPU-minutes, and an extracted run was still finding its operating point after 12.75.
+     - moderate
+     - The bench preloads only Q, runs one tile twice with alterparam and reset, and starts the operating point with gmin stepping.
+     - ``signoff sim signoff/tile.toml leakage`` took 99 CPU-seconds with its extraction (16x16 tile, section Leakage), and the CI ledger times the run.
+   * - T9 Hold leakage near the array's share
+     - On the schematic at tt the tile drew 70.99 nA holding 0 and 19.87 nA holding 1, about 228 pA a cell against the 230 pA share.
+     - minor
+     - None; the row's 100 nA holds with 29 nA to spare.
+     - The leakage row in ``signoff run signoff/tile.toml``, 70.74 nA on the extracted tile.
+   * - T10 DOUT couples to TRIM
+     - Each DOUT runs beside two TRIM lines with about 12 fF between them, and the TRIM lines couple 4 to 5 fF into the output latch.
+     - minor
+     - None yet. TRIM is static in a read, so the coupling loads DOUT and does not move the trim; a shield or a wider pitch would remove it.
+     - Not built yet, pattern issue (DOUT's edge in the pattern bench).
+   * - T11 ADDR0 and ADDR1 couple in the channel
+     - The two trunks couple 15.9 fF, about half of each line's wiring.
+     - minor
+     - None yet; both are driven inputs that settle before WLEN.
+     - Not built yet, pattern issue.
+   * - T12 Small load differences
+     - MBL3 carries 1.7 fF less than the other three, and QB carries 0.08 to 0.17 fF more in the columns with via stacks.
+     - minor
+     - None; both are within what the benches take from the extraction.
+     - 16x16 tile, section Fill coupling, lists each line's load.
+   * - T13 A written 1 completes late
+     - A written 1 reaches 0.50 V by the end of WLEN on the schematic at tt and completes about 3 ns later.
+     - minor
+     - The pattern bench must leave that time before the next access.
+     - Not built yet, pattern issue.
+   * - T14 Tile note incomplete
+     - The note lacked the RC figures, the grid's drop, the fill's reason and coupling bound, and the statement that signoff does not run antenna rules.
+     - minor
+     - The note now has each, and plan:check:antenna stands in signoff/pending.
+     - 16x16 tile, sections Fill, Fill coupling, Power grid's drop and Line RC.
+

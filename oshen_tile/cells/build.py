@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from oshen_tile import tile
 from oshen_tile.cells import bitcell, driver_layout, drivers, periphery, periphery_layout, sense_amp, sense_amp_layout
 from oshen_tile.export import writer
 from oshen_tile.primitives import gallery
@@ -130,9 +131,10 @@ def build(folder):
     write_periphery(folder)
     write_periphery_layouts(templates, folder)
     write_sense_amp(folder)
+    tile.build(folder)
     names = write_gallery(templates, folder)
-    print(f"built bitcell_9t, bitcell_9t_2x2, row_driver, column_driver, precharge, column_mux, write_driver, sense_amp and "
-          f"{len(names)} gallery cells into {folder}")
+    print(f"built bitcell_9t, bitcell_9t_2x2, row_driver, column_driver, precharge, column_mux, write_driver, sense_amp, "
+          f"tile_16x16 and {len(names)} gallery cells into {folder}")
 
 
 def main():

@@ -1,10 +1,10 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from oshen_tile.export import writer
 from oshen_tile.tech import kit
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -28,24 +28,7 @@ class Item:
 
 # LAYOUT AND LABELS
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    if cell_name is not None:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise CheckError(f"{path} has no cell {cell_name}")
-        return layout, top
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise CheckError(f"{path} has {len(tops)} top cells ({names}), so name one with --cell")
-    return layout, tops[0]
+    return writer.read_gds(path, cell_name, CheckError, " with --cell")
 
 
 def labels(layout, top):

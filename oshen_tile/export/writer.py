@@ -64,3 +64,26 @@ def write(layout, top, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.cell(top).write(str(path)) if isinstance(top, str) else top.write(str(path))
+
+
+def read_gds(path, cell_name=None, error=WriterError, hint=""):
+    """A GDS file's layout and its cell named cell_name, or its one top cell; every failure raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no GDS file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as found:
+        raise error(f"cannot read {path}: {found}") from None
+    if cell_name is not None:
+        top = layout.cell(cell_name)
+        if top is None:
+            raise error(f"{path} has no cell {cell_name}")
+        return layout, top
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise error(f"{path} has {len(tops)} top cells ({names}), so name one{hint}")
+    return layout, tops[0]
+

@@ -4,7 +4,7 @@ oshen-tile is a Python library of laygo2 templates, grids and layout primitives 
 
 The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio, capacitor-bank step and pair offset.
 
-The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path (doc/bitline_periphery.md). `sense_amp` is a trimmed StrongARM sense amplifier with its calibration bench and our own guard-ring and dummy check (doc/sense_amp.md). A 16x16 tile with its hand-over views (LEF, Verilog, Liberty and a datasheet) follows.
+The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path (doc/bitline_periphery.md). `sense_amp` is a trimmed StrongARM sense amplifier with its calibration bench and our own guard-ring and dummy check (doc/sense_amp.md). `tile_16x16` places all of them as instances, adds the wiring, the power grid, the pins and our own fill, and carries the hold-leakage bench (doc/tile.md). Its pattern and read-current benches and its hand-over views (LEF, Verilog, Liberty and a datasheet) follow.
 
 ## Building and testing
 
@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` creates .venv, cuts every template and writes every layout and netlist into build/, the gallery's included. `make test` runs in three steps, and make stops at the first that fails.
+`make` creates .venv, cuts every template and writes every layout and netlist into build/, the tile with its fill and the gallery's included. `make pictures` renews doc/tile.png from the built tile. `make test` runs in three steps, and make stops at the first that fails.
 
 1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv, and `signoff run signoff/primitives.toml` for the gallery.
@@ -97,9 +97,10 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 | `make sizing` | bit-cell sizing from write and hold margin at every corner | doc/bitcell_sizing.md |
 | `make cell-studies` | write margin of the extracted cell against the schematic, hold leakage, the DC write flip point against the timed margin, and the half-select study with WL along the column | doc/bitcell_9t.md, doc/dc_write.md, doc/column_wordline.md |
 | `make bench-studies` | the write sweep's judge at 3, 50 and 300 ns after the pulse, and a scan of every WWL level from 0 to 1.5 V in 10 mV for windows in which a higher level fails to write, at the bench's pulses and at 10 ns at ss_cold | doc/bitcell_benches.md |
+| `make fill-coupling` | the tile's bitline and muxed-line loads with the metal fill extracted as drawn metal tied to VSS, against the tile as drawn | doc/tile.md |
 | `make trim-reach` | the sense amplifier's trim reach without its MSB at tt against a hand figure from the unit and node capacitance, on the schematic and the extracted cell | doc/sense_amp.md |
 
-`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, and `make trim-reach` the same for sense_amp, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
+`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, `make trim-reach` the same for sense_amp, and `make fill-coupling` runs `signoff extract` on the tile and on its copy, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
 ## Repository
 
