@@ -84,7 +84,11 @@ def cut(chosen, folder):
     (folder / "templates.json").unlink(missing_ok=True)
     command = ["klayout", "-zz", "-rd", f"variants={table}", "-rd", f"out={folder}", "-r", str(CUTTER)]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": str(kit.klayout_folder())})
+        # a temporary folder of its own, because the kit's PCell library writes its modules there under fixed names
+        scratch = folder / "tmp"
+        scratch.mkdir(exist_ok=True)
+        result = subprocess.run(command, capture_output=True, text=True,
+                                env={**os.environ, "KLAYOUT_PATH": str(kit.klayout_folder()), "TMPDIR": str(scratch)})
     except FileNotFoundError:
         raise TemplateError("klayout is not on PATH; the templates are cut by `klayout -zz`") from None
     if result.returncode != 0:
