@@ -55,7 +55,7 @@ The kit's filler macros fill only inside an EdgeSeal ring, so on our tile, which
 Each layer that the density deck checks gets the sparsest pattern that brings it 5 points over its minimum, keeping the filler spacings of the kit's decks, and 20 um windows already dense enough get none.
 Metal3 to Metal5 fill also leaves a strip 2 um wide along every bitline, from the array to the write driver, and along every muxed line over the amplifiers, to keep the fill's coupling off the read path.
 The kit's nofill layers would do the same for the fill, but Magic then drops most of a bitline's capacitance (BL0 fell from 24.8 to 7.2 fF in a trial extraction), so the strips are handed to the fill as keep-out regions instead.
-The densities below are those that oshen_tile/fill.py reports for the tile at the working tree of the commit that adds this note, and DRC with density = true passed on it.
+The densities below are those that oshen_tile/fill.py reports for the tile at 21f530c, and DRC with density = true passed on it in the clean-clone CI run of the CI ledger.
 
 | Layer | Limits (%) | Drawn (%) | With fill (%) |
 |---|---|---|---|
@@ -78,7 +78,7 @@ Magic does not extract the filler purpose, so the extracted tile carries no fill
 oshen_tile/studies/fill_coupling.py (`python -m oshen_tile.studies.fill_coupling`) bounds it once: it moves the metal fill of a copy onto the drawing purpose, extracts the copy with `signoff extract`, and takes each line's load as the sum of every extracted capacitor on it, which is the load with every fill net tied to VSS.
 Activ and GatPoly fill stay on the filler purpose in the copy, because on the drawing purpose they would form transistors.
 We did not simulate the copy.
-On the working tree of the commit that adds this note it gave:
+At 21f530c it gave:
 
 | Line | Without fill (fF) | Fill tied to VSS (fF) | Change |
 |---|---|---|---|
@@ -103,7 +103,7 @@ Only Q is preloaded, because ngspice clears the row of each .ic node against eve
 | all 0 | 70.74 | 70.7 | 1.00 |
 | all 1 | 19.69 | 19.6 | 1.00 |
 
-The figures come from `signoff sim` of the leakage bench at tt on the extracted tile at the working tree of the commit that adds this note; the command took 99 CPU-seconds, its extraction included.
+The figures come from `signoff sim` of the leakage bench at tt on the extracted tile, on the working tree of b769d3d before its fill was added, which Magic does not extract; the command took 99 CPU-seconds, its extraction included. The clean-clone CI runs of b769d3d and 21f530c gave the same 70.743 nA for the leakage row.
 The leakage row (100 nA at tt) is met with 29 nA to spare.
 The hand figure adds the cell's hold current from the hold-leakage study (Bit cell layout, section Hold leakage), 222.2 pA holding 0 and 22.7 pA holding 1 on the extracted cell, 256 times, to each periphery block's own hold current from its bench.
 
@@ -140,7 +140,7 @@ The vias are left out; each stack holds one cut a level, and Magic's contact rul
 ## Line RC
 
 Magic extracts capacitance only, and wire resistance matters only where a line is long.
-The table takes each line's wiring capacitance from `signoff extract` of the tile at the working tree of the commit that adds this note (the sum of the extracted capacitors on the net) and its resistance from the kit's typical sheet resistance of 88 mOhm a square on Metal2 to Metal4, and compares R times C, twice the distributed line's delay, with 2% of the time the line is given.
+The table takes each line's wiring capacitance from `signoff extract` of the tile on the working tree of b769d3d before its fill and TopVia1 cuts were added (the sum of the extracted capacitors on the net; the fill-coupling study's run at 21f530c gives the bitlines within 0.2 fF of these) and its resistance from the kit's typical sheet resistance of 88 mOhm a square on Metal2 to Metal4, and compares R times C, twice the distributed line's delay, with 2% of the time the line is given.
 
 | Line | Metal | Length (um) | R (Ohm) | Wiring C (fF) | R C (ps) | Time given | 2% (ps) |
 |---|---|---|---|---|---|---|---|
@@ -155,6 +155,6 @@ VVSS15 also carries the row's read current, and its 30.7 Ohm give the far cell a
 
 ## Area
 
-The tile's bounding box is 13292 um2 (`signoff run` of the tile without fill), 51.9 um2 a bit.
+The tile's bounding box is 13292 um2 (tile_16x16.area_um2 in the CI run of 21f530c), 51.9 um2 a bit.
 The array alone is 69.76 um by 48.56 um, 13.2 um2 a bit, and the periphery takes three quarters of the tile, because a 16x16 tile carries a whole row driver, four sense amplifiers and the trunks for only 256 bits.
 The kit's own 6T macros take 3.9 to 4.9 um2 a bit, so our tile is about ten times larger a bit; most of that is the periphery's share at this size and the rest the 9T cell at 15.7 um2.
