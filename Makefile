@@ -21,10 +21,10 @@ $(VENV)/installed: pyproject.toml
 build/templates/variants.json: $(VENV)/installed $(SOURCES)
 	$(PY) -m oshen_tile.cells.build --variants $@
 
+# The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and then
+# removes it, so two cuts at once (signoff builds two faults in parallel) break each other. Each cut takes a
+# temporary folder of its own.
 build/templates/templates.json: build/templates/variants.json oshen_tile/templates/cut.py oshen_tile/tech/kit.py
-	# The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and then
-	# removes it, so two cuts at once (signoff builds two faults in parallel) break each other. Each cut takes a
-	# temporary folder of its own.
 	mkdir -p build/templates/tmp
 	TMPDIR=$(abspath build/templates/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd variants=$< -rd out=build/templates -r oshen_tile/templates/cut.py
 

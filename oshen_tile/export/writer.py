@@ -86,4 +86,3 @@ def read_gds(path, cell_name=None, error=WriterError, hint=""):
         names = ", ".join(cell.name for cell in tops) or "none"
         raise error(f"{path} has {len(tops)} top cells ({names}), so name one{hint}")
     return layout, tops[0]
-

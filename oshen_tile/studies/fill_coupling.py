@@ -112,10 +112,9 @@ def main():
     source = ROOT / "build" / "gds" / f"{tile.NAME}.gds"
     copy = BUILD / f"{tile.NAME}.gds"
     moved = drawn_copy(source, copy)
-    without = capacitance(extract(config(source.relative_to(ROOT))))
+    # the copy first, so the tile as drawn is what stays in build/extracted
     with_fill = capacitance(extract(config(copy.relative_to(ROOT))))
-    # leave the extraction of the tile as drawn in build/extracted
-    extract(config(source.relative_to(ROOT)))
+    without = capacitance(extract(config(source.relative_to(ROOT))))
     table = loads(without, with_fill)
     print(f"{moved} metal fill shapes moved to the drawing purpose")
     print("| Line | Without fill (fF) | With fill to VSS (fF) | Change |")
