@@ -6,7 +6,7 @@ export PDK_ROOT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(shell find oshen_tile -name '*.py')
 
-.PHONY: all layouts pictures test test-code test-signoff test-figures check-guard-ring thresholds sizing trim-reach fill-coupling cell-studies bench-studies characterise clean
+.PHONY: all layouts pictures test test-code test-signoff test-figures check-guard-ring thresholds sizing trim-reach trim-residual fill-coupling cell-studies bench-studies characterise clean
 
 all: layouts
 
@@ -84,10 +84,14 @@ build/extracted/sense_amp.spice: build/cells.done
 trim-reach: build/extracted/sense_amp.spice
 	$(PY) -m oshen_tile.studies.trim_reach
 
+# doc/runs/trim_residual.csv is committed; this target renews it, and tests/figures refuses it once it is stale
+trim-residual: build/extracted/sense_amp.spice
+	$(PY) -m oshen_tile.studies.trim_residual
+
 fill-coupling: build/cells.done
 	$(PY) -m oshen_tile.studies.fill_coupling
 
-characterise: layouts thresholds sizing cell-studies bench-studies trim-reach fill-coupling
+characterise: layouts thresholds sizing cell-studies bench-studies trim-reach trim-residual fill-coupling
 	signoff run signoff/tile_full.toml
 
 clean:

@@ -7,16 +7,19 @@ cdout dout 0 5f
 
 
 * INPUTS
-* INP is vbase plus vstep. vstep is 0 for every comparison, which ends before 1 ns, and steps the input by
-* +20 mV from 7.9 ns to 15.9 ns for the resolve run, whose SAE pulses start at 0.1, 8.1 and 16.1 ns.
+* INP is vbase plus vstep. vstep is 0 for every comparison and steps the input by +20 mV over the second of the
+* resolve run's three SAE pulses. The control block sets both sources' timing from the pulse width.
 vinn inn 0 {vref}
 vbase base 0 {vref}
-vstep inp base pulse(0 0.02 7.9n 10p 10p 8n 16n)
-vsae sae 0 pulse(0 {vdd} 0.1n 30p 30p 4n 8n)
+vstep inp base pulse(0 0 7.9n 10p 10p 8n 16n)
+vsae sae 0 pulse(0 0 0.1n 30p 30p 4n 8n)
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
+
+* TEMPERATURE
+bcelsius celsius 0 v = temper
 
 .csparam supply={vdd}
 .csparam reference={vref}
@@ -28,13 +31,35 @@ let fine = 1e-4
 let coarse = 5e-4
 let failed = 0
 
+* SAE WIDTH BY TEMPERATURE
+* signoff gives the deck its temperature but not its corner, so every -40 C corner takes the 10 ns that the
+* extracted latch needs at ss to settle. A comparison reads the latch nodes 50 ps before SAE starts to fall,
+* which is the state that DOUT takes.
+op
+let celsius = v(celsius)
+set celsius = $&celsius
+destroy all
+setplot const
+if $celsius < -20
+  let width = 10n
+else
+  let width = 4n
+end
+let period = width + 4e-9
+let read = 0.1e-9 + 30e-12 + width - 50e-12
+let stop = read + 20e-12
+let step_at = period - 0.1e-9
+let step_period = 2 * period
+let resolve_stop = 2 * period + width + 0.9e-9
+let low_at = period - 0.1e-9
+let high_at = 2 * period - 0.1e-9
+let last_at = 2 * period + width + 0.8e-9
+
 * HOLD CURRENT
 * SAE and the input step stay low for 20 ns. The output latch starts on its metastable point, where the
 * operating point lands, and mostly falls to a rail within a few ns, so each pin's current is averaged over
 * the last 5 ns. At ss and -40 C it can stay near that point for longer, and the post script then leaves the
 * current out.
-alter @vsae[pulse] = [ 0 0 0.1n 30p 30p 4n 8n ]
-alter @vstep[pulse] = [ 0 0 7.9n 10p 10p 8n 16n ]
 tran 0.5n 20n
 meas tran hold_vdd avg i(vvdd) from=15n to=20n
 meas tran hold_vss avg i(vvss) from=15n to=20n
@@ -58,13 +83,9 @@ echo "sense hold_trim3 = $&hold_trim3"
 echo "sense hold_level = $&hold_level"
 destroy all
 setplot const
-alter @vsae[pulse] = [ 0 $&supply 0.1n 30p 30p 4n 8n ]
-alter @vstep[pulse] = [ 0 0.02 7.9n 10p 10p 8n 16n ]
+alter @vsae[pulse] = [ 0 $&supply 0.1n 30p 30p $&width $&period ]
 
 * SEARCH FROM THE MSB
-* A comparison reads the latch nodes 0.8 ns after SAE rises, and the side that has fallen further gives the
-* decision, to keep a sample within its CPU time. At ss and -40 C on the schematic this rule and DOUT put the
-* trip point 1.8 mV apart, because the latch has not regenerated fully by then.
 let code = 0
 let weight = 8
 while weight >= 1
@@ -79,9 +100,9 @@ while weight >= 1
     let bit = bit + 1
   end
   alter vbase dc=$&reference
-  tran 25p 0.95n
-  meas tran fell_n find v(latch_n) at=0.9n
-  meas tran fell_p find v(latch_p) at=0.9n
+  tran 25p $&stop
+  meas tran fell_n find v(latch_n) at=$&read
+  meas tran fell_p find v(latch_p) at=$&read
   set above = 0
   if fell_p < fell_n
     set above = 1
@@ -186,9 +207,9 @@ while job < 5
 
     let level = reference + x
     alter vbase dc=$&level
-    tran 25p 0.95n
-    meas tran fell_n find v(latch_n) at=0.9n
-    meas tran fell_p find v(latch_p) at=0.9n
+    tran 25p $&stop
+    meas tran fell_n find v(latch_n) at=$&read
+    meas tran fell_p find v(latch_p) at=$&read
     set above = 0
     if fell_p < fell_n
       set above = 1
@@ -269,15 +290,16 @@ if failed = 0
   end
   let level = reference - 0.01
   alter vbase dc=$&level
+  alter @vstep[pulse] = [ 0 0.02 $&step_at 10p 10p $&period $&step_period ]
   let half = supply / 2
   let rise_delay = -1
   let fall_delay = -1
-  tran 50p 20.9n
-  meas tran rise_delay trig v(sae) val=$&half rise=2 targ v(dout) val=$&half rise=1 td=8n
-  meas tran fall_delay trig v(sae) val=$&half rise=3 targ v(dout) val=$&half fall=1 td=16n
-  meas tran held_low find v(dout) at=7.9n
-  meas tran held_high find v(dout) at=15.9n
-  meas tran held_last find v(dout) at=20.8n
+  tran 50p $&resolve_stop
+  meas tran rise_delay trig v(sae) val=$&half rise=2 targ v(dout) val=$&half rise=1 td=$&period
+  meas tran fall_delay trig v(sae) val=$&half rise=3 targ v(dout) val=$&half fall=1 td=$&step_period
+  meas tran held_low find v(dout) at=$&low_at
+  meas tran held_high find v(dout) at=$&high_at
+  meas tran held_last find v(dout) at=$&last_at
   echo "sense rise_delay = $&rise_delay"
   echo "sense fall_delay = $&fall_delay"
   echo "sense held_low = $&held_low"

@@ -6,7 +6,7 @@ from oshen_tile.cells import sense_amp
 from oshen_tile.studies import common
 from oshen_tile.studies.common import StudyError
 
-STEP = "vstep inp base pulse(0 0.02 7.9n 10p 10p 8n 16n)"
+STEP = "vstep inp base pulse(0 0 7.9n 10p 10p 8n 16n)"
 
 
 def floating_input(deck):

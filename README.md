@@ -19,7 +19,7 @@ make test
 
 1. pytest on our own code.
 2. `signoff run signoff/tile.toml`, which writes build/signoff/tile/report.json and build/signoff/tile/spec/values.csv, and `signoff run signoff/primitives.toml` for the gallery.
-3. pytest on tests/figures, the tests of our own figures, which read the tile's report and values. The first is the trim-seed test of the sense amplifier, and another compares the extracted amplifier's trim reach with a hand figure.
+3. pytest on tests/figures, the tests of our own figures, which read the tile's report and values. The first is the trim-seed test of the sense amplifier, another compares the extracted amplifier's trim reach with a hand figure, and a third holds the committed residual offsets of samples 1 to 200 (doc/runs/trim_residual.csv) against the offset rows' 10 mV, refusing them once signoff's extracted sense_amp or the sense_trim bench differs from the one they were made with.
 
 The tile's run simulates the benches of benches/ on the extracted cells and drivers at every short-form corner, and plants the faults of tests/faults in a copy of the project.
 The gallery's run has limits of our own and no pending rows, so it must end in SIGNOFF PASS.
@@ -99,8 +99,9 @@ signoff/pending is the one list of what is not met or not built yet. Each row na
 | `make bench-studies` | the write sweep's judge at 3, 50 and 300 ns after the pulse, and a scan of every WWL level from 0 to 1.5 V in 10 mV for windows in which a higher level fails to write, at the bench's pulses and at 10 ns at ss_cold | doc/bitcell_benches.md |
 | `make fill-coupling` | the tile's bitline and muxed-line loads with the metal fill extracted as drawn metal tied to VSS, against the tile as drawn | doc/tile.md |
 | `make trim-reach` | the sense amplifier's trim reach without its MSB at tt against a hand figure from the unit and node capacitance, on the schematic and the extracted cell | doc/sense_amp.md |
+| `make trim-residual` | the sense_trim bench on the extracted sense_amp over samples 1 to 200 at tt, ss_cold and ff_hot, written to doc/runs/trim_residual.csv with the fingerprints of the netlist and the bench; about 3 CPU-hours | doc/sense_amp.md |
 
-`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, `make trim-reach` the same for sense_amp, and `make fill-coupling` runs `signoff extract` on the tile and on its copy, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
+`make cell-studies` and `make bench-studies` first run `signoff extract signoff/tile.toml bitcell_9t`, `make trim-reach` and `make trim-residual` the same for sense_amp, and `make fill-coupling` runs `signoff extract` on the tile and on its copy, which writes Magic's netlist to build/extracted. All of them leave their decks and ngspice output under build/studies/.
 
 ## Repository
 

@@ -72,9 +72,10 @@ Its tests hold a good layout, a rotated one, gaps of 5 nm and 1 nm, a side short
 
 benches/sense_trim.sp runs a sample in one ngspice run.
 It averages every pin's current over 5 ns after 15 ns with SAE low, searches the code from the MSB with both inputs at VREF, bisects the input at the two codes that bracket the search's result over +-150 mV to 0.1 mV, keeps the code with the smaller offset, bisects codes 7, 8 and 0 to 0.5 mV, and times DOUT.
-A comparison reads the latch nodes 0.8 ns after SAE rises, and the side that has fallen further decides.
+A comparison reads the latch nodes 50 ps before SAE starts to fall, and the side that has fallen further decides, so the decision is the one that the latch resolves to and DOUT takes.
+SAE is 4 ns wide, and 10 ns at -40 C, where the extracted latch takes longer to settle.
 A bracket whose ends give the same decision fails the run, and a narrow bracket about a predicted value is widened to the whole bracket before that.
-The resolve run holds the chosen code and fires SAE three times, 4 ns each, at -10, +10 and -10 mV, and DOUT is read after each pulse ends.
+The resolve run holds the chosen code and fires SAE three times with the same width, at -10, +10 and -10 mV, and DOUT is read after each pulse ends.
 
 | Figure | Meaning |
 |---|---|
@@ -153,6 +154,22 @@ tests/figures/test_trim_range_seeds.py makes the same prediction from each CI ru
 
 Our guard-ring check passes on the drawn cell, and each of the patches guard_ring_removed and input_dummies_removed makes it fail while DRC and LVS still pass, on a patched copy.
 
+## Residual over 200 samples
+
+The offset rows take 40 samples at tt and 20 at ss_cold and ff_hot, which hold few of the samples whose untrimmed offset lies past the trim's range.
+oshen_tile/studies/trim_residual.py (`make trim-residual`) runs the sense_trim bench itself on the extracted cell over samples 1 to 200 at each of the three corners, with the seeds that signoff gives, and writes each sample's figures to doc/runs/trim_residual.csv with the sha256 of the netlist and of the bench.
+tests/figures/test_trim_residual.py refuses that file unless both fingerprints match signoff's extraction and the bench of the same run, and holds |mean| + 3 sigma at each corner against the rows' 10 mV.
+On the working tree of the commit that adds the study it gave:
+
+| Corner | Samples 1 to 200 (mV) | 1 to 40 | 41 to 80 | 81 to 120 | 121 to 160 | 161 to 200 | Least and greatest (mV) | At code 0 or 15 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.90 | 8.54 | 9.12 | 13.92 | 13.08 | 19.39 | -18.86 to 23.91 | 64 |
+| ss_cold | 12.13 | 8.12 | 10.49 | 12.02 | 13.11 | 17.38 | -14.25 to 19.23 | 84 |
+| ff_hot | 13.78 | 9.46 | 6.65 | 16.62 | 13.16 | 21.32 | -23.99 to 29.19 | 42 |
+
+Every corner misses 10 mV (plan:miss:trim_residual_200), and a third of the samples end on code 0 or 15, because the range is about one untrimmed sigma each way.
+The longest sample took 41.5 CPU-seconds, and the study about three CPU-hours.
+
 ## Trim reach by hand
 
 When SAE rises, each latch node falls at the current of its input device over the node's capacitance, and the side that falls first wins.
@@ -184,6 +201,5 @@ So that floorplan lost more trim than its node capacitance explains, which point
 ## Weaknesses
 
 - A floating input moves the trip point by far more than the trim's range: at tt, INP on 25 fF fed through 1 GOhm moved it from +2.35 to +124 mV (plan:miss:sense_kickback). The bench drives both inputs from ideal sources.
-- The bench decides on the latch nodes 0.8 ns after SAE rises. At ss_cold on the schematic that rule and DOUT disagree on the trip point by 1.8 mV.
 - A sample of sense_trim on the extracted cell took 16.4 CPU-seconds at tt while other runs shared the machine, against a budget of 10 (plan:miss:sense_trim_cpu).
 - At ss_cold the output latch can sit near its metastable point for over 10 ns after a decision within a mV of the trip point.
