@@ -34,7 +34,7 @@ let failed = 0
 * SAE WIDTH BY TEMPERATURE
 * signoff gives the deck its temperature but not its corner, so every -40 C corner takes the 10 ns that the
 * extracted latch needs at ss to settle. A comparison reads the latch nodes 50 ps before SAE starts to fall,
-* which is the state that DOUT takes.
+* the state that the latch has resolved to by then.
 op
 let celsius = v(celsius)
 set celsius = $&celsius
@@ -118,22 +118,23 @@ echo "sense search_code = $&code"
 
 * BISECTIONS
 * Jobs 0 and 1 are the two codes that bracket the search's result, over the whole bracket to 0.1 mV. Jobs 2
-* to 4 are codes 7, 8 and 0 to 0.5 mV, for the untrimmed offset and the reach without the MSB. They start
-* from a narrow bracket about the value that the first two jobs' step predicts, and widen it to the whole
-* bracket when its ends do not differ.
+* to 5 are codes 7, 8, 0 and 15 to 0.5 mV, for the untrimmed offset and the reach with and without the MSB.
+* They start from a narrow bracket about the value that the first two jobs' step predicts, and widen it to the
+* whole bracket when its ends do not differ.
 let lower = code
 if lower > 14
   let lower = 14
 end
-let codes = vector(5)
+let codes = vector(6)
 let codes[0] = lower
 let codes[1] = lower + 1
 let codes[2] = 7
 let codes[3] = 8
 let codes[4] = 0
-let offsets = vector(5)
+let codes[5] = 15
+let offsets = vector(6)
 let job = 0
-while job < 5
+while job < 6
   let now = codes[job]
   let rest = now
   let bit = 0

@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. T1 to T5 come from the section Review of the third revision of Design review of the first plan and carry the severity it gave them. T6 to T14 come from an adversarial review of the assembled tile, which read the tile as built before its fill existed, ran its own cases on the schematic and the GDS, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. A10 is the residual offset over 200 samples, found once the bench decided on the latch's final state. A11 to A14 come from an adversarial review of the mended sense amplifier, which ran its own cases on the extracted cell and carry the severity it gave them. T1 to T5 come from the section Review of the third revision of Design review of the first plan and carry the severity it gave them. T6 to T14 come from an adversarial review of the assembled tile, which read the tile as built before its fill existed, ran its own cases on the schematic and the GDS, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -22,8 +22,8 @@ The first review listed only the findings it judged serious and graded them no f
    * - R2 Trim window
      - With the range at 3.5 sigma of the untrimmed offset and a plain search, the residual row passes only for a small sigma, and the MSB fault is then caught in under half of the seed sets. The trim step also moves by about 0.6x to 1.6x across corners, which narrows the window further.
      - serious
-     - The calibration ends on the nearer bracketing code. The step is measured at every corner first, taken from the residual budget where it is largest, and the range is taken from where it is smallest. The reach without the MSB is measured. The MSB fault is tried with the fixed seeds before it lands, aimed at the offset row with the smallest halved range, and the trim-seed test predicts the faulted figure and lists a miss where it cannot exceed 10 mV.
-     - sense_trim and the offset rows in ``signoff run signoff/tile.toml``, the fault trim_msb_dropped aimed at offset_cold, and tests/figures/test_trim_range_seeds.py with tests/test_trim_seeds.py (Sense amplifier, sections Sizing and Results). The fault was tried before it landed with ``signoff sim`` at ss_cold on a patched copy, where offset_cold gave 21.8 mV.
+     - The calibration ends on the nearer bracketing code. The step is measured at every corner first, taken from the residual budget where it is largest, and the range is taken from where it is smallest. The reach without the MSB is measured. The MSB fault is tried with the fixed seeds before it lands, and the trim-seed test predicts the faulted figure of the offset row with the smallest halved range and lists a miss where it cannot exceed 10 mV. The seeds of offset_cold now lie within the halved reach, so the fault is aimed at trim_reach_cold, a row on the whole bank's reach at ss_cold.
+     - sense_trim and the offset rows in ``signoff run signoff/tile.toml``, the fault trim_msb_dropped aimed at trim_reach_cold, tests/figures/test_trim_residual.py, and tests/figures/test_trim_range_seeds.py with tests/test_trim_seeds.py (Sense amplifier, sections Sizing and Results). On the mended cell a review's run of the fault's layout left offset_cold at 6.43 mV and trim_reach_cold at 8.1 mV or less in every sample, and the faults check of ``signoff run signoff/tile.toml`` catches it on trim_reach_cold.
    * - R3 DC write margin
      - A DC sweep of WWL flips the cell at 0.3 to 0.4 V at every corner, a margin near 450 mV, while a cell of trial sizing did not write a 1 in a 10 ns pulse at full WWL at ss and -40 C.
      - serious
@@ -362,13 +362,13 @@ The first review listed only the findings it judged serious and graded them no f
    * - A2 Offset at ff_hot near the limit
      - With the 0.2 / 0.13 um unit, ff_hot gave 11.61 mV over 20 samples with steps of 10.6 to 16.2 mV. With the 0.15 / 0.13 um unit it gave 9.73 mV, 0.27 mV inside the row.
      - high
-     - The unit is now the kit's least width. A smaller step at ff_hot needs a fifth bit or a trim whose weight moves less with the corner, which the specification's 4-bit bank does not allow.
-     - offset_hot in ``signoff run signoff/tile.toml`` (Sense amplifier, Results).
+     - The step at ff_hot is the bound on the unit: with the 0.28 / 0.2 um unit it is 6.6 to 9.7 mV on the extracted cell (Sense amplifier, section Sizing).
+     - offset_hot in ``signoff run signoff/tile.toml`` (Sense amplifier, Results), and tests/figures/test_trim_residual.py over samples 1 to 200.
    * - A3 Trim reach at ss_cold about 2 sigma
      - With the 0.15 um unit, ss_cold sample 9 has an untrimmed offset of 23.3 mV, ends on code 0 and keeps 2.97 mV. The halved reach is 8 to 9 mV against an untrimmed sigma of 10.6 mV.
      - medium
-     - None. The step moves by 3.5 to 4 times between ss_cold and ff_hot, and the unit is sized for ff_hot.
-     - offset_cold and the stretch rows offset_untrimmed_cold and trim_reach_half_cold in ``signoff run signoff/tile.toml``.
+     - The step still moves by about four times between ss_cold and ff_hot, so the range is widened in units of sigma by cutting the untrimmed sigma: the latch nMOS take four times the area and the input pair twice (Sense amplifier, section Sizing).
+     - offset_cold, trim_reach_cold and the stretch rows offset_untrimmed_cold and trim_reach_half_cold in ``signoff run signoff/tile.toml``, and tests/figures/test_trim_residual.py over samples 1 to 200.
    * - A4 CPU time over 10 s a sample
      - Two runs at a time, the bench of 15:07 took up to 17.3 s a sample at ff_hot and 15.9 s at ss_cold.
      - high
@@ -377,8 +377,8 @@ The first review listed only the findings it judged serious and graded them no f
    * - A5 Decision rule against DOUT
      - At ss_cold, sample 0, code 7, the bench's rule (the latch node that has fallen further 0.8 ns after SAE rises) put the trip point at -1.22 mV, and DOUT after SAE falls at +0.58 mV. At ff_hot the gap was 0.42 mV and at tt 0.09 mV.
      - medium
-     - None yet. Reading DOUT needs a 4 ns pulse at ss_cold and about three times the CPU time of the present comparison. The residual offset at ss_cold may be up to 1.8 mV off.
-     - Not built yet, listed in the closing note of this issue.
+     - Every comparison reads the latch nodes 50 ps before SAE starts to fall, and SAE is 10 ns wide at -40 C, so the decision is the latch's final state. DOUT can still lag it near the trip point (A12).
+     - benches/sense_trim.sp in ``signoff run signoff/tile.toml`` and in the residual study.
    * - A6 DOUT mid-rail after a small input at ss_cold
      - At ss_cold, sample 9, a decision at -0.77 mV of offset left DOUT at 0.252 V 10 ns after SAE fell.
      - medium
@@ -399,6 +399,31 @@ The first review listed only the findings it judged serious and graded them no f
      - low
      - None yet. The pattern bench drives SAE with the edge of its own source, and the Liberty view must state the edge the calibration assumes.
      - Not built yet, tile issue (the Liberty view).
+   * - A10 Trim range spent over 200 samples
+     - With the latch's final state deciding, samples 1 to 200 gave 12.90, 12.13 and 13.78 mV at tt, ss_cold and ff_hot, and 64, 84 and 42 samples ended on code 0 or 15.
+     - high
+     - The plates lie between static columns, and the latch nMOS, the input pair and the unit are larger, so the range at ss_cold is about four untrimmed sigma (Sense amplifier, section Sizing).
+     - tests/figures/test_trim_residual.py on doc/runs/trim_residual.csv (``make trim-residual``), and the offset rows and trim_reach_cold in ``signoff run signoff/tile.toml``.
+   * - A11 Floating bitline with the wider pair
+     - On the extracted cell at tt, sample 0, code 7, INP fed through 1 GOhm onto 25 fF moved the trip point from -0.39 mV to +156 mV. On the schematic the 2.0 / 0.5 um pair gave +174.8 mV against +135.5 mV for the 1.0 / 0.5 um pair. With 100 fF the shift was +56 mV and with 400 fF +15.5 mV.
+     - high
+     - None yet, as A1. The wider pair's gate charge makes the kickback about 40 mV worse. The fix must present matched impedances to both inputs, isolate the pair's gates or calibrate in the read's own state, and a bench must drive INP through the bitline's own source impedance.
+     - tests/test_sense_trim_bench.py, test_floating_input_keeps_the_trip_point, listed as plan:miss:sense_kickback. Not built yet, pattern issue.
+   * - A12 DOUT lags the latch near the trip point
+     - At tt, sample 0, code 7, with the output latch preset by .ic, DOUT tripped at -0.28 mV after a 0 and at -1.74 mV after a 1, while the latch nodes 50 ps before SAE fell tripped at -0.39 mV. The band was 1.42 and 1.60 mV at tt samples 10 and 15, 0.51 mV at ss_cold sample 17 and 0.18 to 0.26 mV at ff_hot.
+     - medium
+     - None yet. HOLD and HOLD_B carry about 4 fF each from the TRIM2 and TRIM3 columns and about 2 fF from SAE and two plates, so the output latch is slow. They need columns away from SAE and the TRIM columns, or stronger pull-ups, and a check that DOUT follows the latch from either preset.
+     - Not built yet. The offset rows read the latch, as the specification asks; a calibration in use that reads DOUT can be 1.5 mV off at tt.
+   * - A13 DOUT fall close to the pulse end at tt
+     - Over tt samples 1 to 20 of the full bench the fall delay ran 3.46 to 3.83 ns against the 4 ns pulse, and the rise delay 2.36 to 2.80 ns. The delay measures have no upper bound, so an edge after SAE falls is still timed.
+     - medium
+     - None yet. The output latch of A12 sets the fall delay. The measures need a bound at the pulse's end, or the deck's comment must say that a late edge is timed.
+     - sense_resolve (stretch) in ``signoff run signoff/tile.toml``. The bound: not built yet.
+   * - A14 Comparisons start from a metastable output latch
+     - At ff_hot, sample 0, code 7, the latch read tripped at -1.68 mV from the bench's start, where the output latch sits on its metastable point, at -1.51 mV from DOUT = 0 and at -1.31 mV from DOUT = 1. The spread was 0.06 mV at tt and 0.05 mV at ss_cold.
+     - low
+     - None yet. The bench should preset the output latch by .ic, or fire a settling pulse before each comparison, as the tile always starts from a rail.
+     - Not built yet.
    * - T1 Leakage counted twice
      - Summing the magnitudes of every pin's current counts VSS's return as well, so the all-0 array alone scores 113.8 nA.
      - high

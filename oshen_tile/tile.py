@@ -31,7 +31,7 @@ COLUMN_DRIVER_Y = 0
 PRECHARGE_Y = -4400
 MUX_Y = PRECHARGE_Y - 3855
 WRITE_Y = MUX_Y - 6570
-AMP_Y = WRITE_Y - 3600 - 42840
+AMP_Y = WRITE_Y - 3600 - 40560
 
 # EDGES
 LEFT_EDGE = -46000
@@ -188,10 +188,10 @@ STAGGER = 600
 DIN_X = 1690
 DIN_Y = -3630
 # each amplifier pin is reached by a via on its Metal3 column, 0.2 um below the column's upper end
-AMP_PINS = {"DOUT": (2980, 38625), "TRIM0": (3390, 35145), "TRIM1": (14050, 35965), "TRIM2": (2570, 35965),
-            "TRIM3": (14460, 35555), "SAE": (4620, 27085), "INN": (9950, 1145)}
+AMP_PINS = {"DOUT": (2160, 36755), "TRIM0": (5850, 34505), "TRIM1": (11590, 34505), "TRIM2": (3800, 34505),
+            "TRIM3": (13640, 34505), "SAE": (2980, 26445), "INN": (10360, 1145)}
 
-AMP_WELL = (-680, 42700, 17120)       # the bridge runs 1 um past the left amplifier's upper n-well
+AMP_WELL = (-680, 40420, 17120)       # the bridge runs 1 um past the left amplifier's upper n-well
 WRITE_WELL = -3550                     # y just inside the write driver's lower n-well
 
 # left channel: one Metal4 trunk for each input that several blocks share

@@ -26,18 +26,19 @@ def written(tmp_path, changes=None, drop=()):
 # FIGURES
 def test_case_figures():
     found = figures(CASE, VDD)
-    assert found["trim_code"] == 7
-    assert found["offset_mv"] == pytest.approx(2.38037)
-    assert found["offset_untrimmed_mv"] == pytest.approx((2.38037 + 9.07568) / 2)
-    assert found["trim_reach_half_mv"] == pytest.approx((2.38037 + 38.9301) / 2)
-    assert found["trim_step_mv"] == pytest.approx(2.38037 + 4.06494)
-    assert found["resolve_ns"] == pytest.approx(1.94499)
+    assert found["trim_code"] == 8
+    assert found["offset_mv"] == pytest.approx(2.30713)
+    assert found["offset_untrimmed_mv"] == pytest.approx((-7.2876 + 2.30713) / 2)
+    assert found["trim_reach_half_mv"] == pytest.approx((-7.2876 + 64.2188) / 2)
+    assert found["trim_reach_mv"] == pytest.approx((86.201 + 64.2188) / 2)
+    assert found["trim_step_mv"] == pytest.approx(2.30713 + 7.2876)
+    assert found["resolve_ns"] == pytest.approx(2.37558)
     assert found["output_errors"] == 0
 
 
 def test_nearer_code_is_kept(tmp_path):
-    path = written(tmp_path, {"trim_code": 6, "offset": -0.00406494})
-    assert figures(path, VDD)["offset_mv"] == pytest.approx(-4.06494)
+    path = written(tmp_path, {"trim_code": 7, "offset": -0.0072876})
+    assert figures(path, VDD)["offset_mv"] == pytest.approx(-7.2876)
 
 
 # HOLD CURRENT
@@ -87,9 +88,10 @@ def test_unsettled_hold_leaves_the_current_out(tmp_path):
     assert "i_hold_na" not in figures(written(tmp_path, {"hold_level": 0.09}), VDD)
 
 
-def test_missing_line_is_refused(tmp_path):
-    with pytest.raises(BenchError, match="printed no offset_4"):
-        figures(written(tmp_path, drop=("offset_4",)), VDD)
+@pytest.mark.parametrize("name", ["offset_4", "offset_5"])
+def test_missing_line_is_refused(tmp_path, name):
+    with pytest.raises(BenchError, match=f"printed no {name}"):
+        figures(written(tmp_path, drop=(name,)), VDD)
 
 
 def test_garbled_line_is_refused(tmp_path):

@@ -5,7 +5,7 @@ from oshen_tile.studies.common import StudyError
 from oshen_tile.studies.trim_residual import CORNERS, check, figure, misses, read, summary, worst, write
 
 NETLIST = ".subckt sense_amp INP INN\n.ends sense_amp\n"
-DECK = "* sense amplifier trim search\n"
+DECK = "* sense amplifier trim search\nvinn inn 0 {vref}\n"
 
 
 def rows(samples, residual=lambda corner, sample: 0.1 * (-1) ** sample, code=lambda sample: 7):
@@ -62,7 +62,14 @@ def test_results_of_another_netlist_or_deck_are_refused(tmp_path):
     with pytest.raises(StudyError, match="another netlist"):
         check(prints, found, NETLIST + "C1 INP 0 1f\n", DECK, samples=4)
     with pytest.raises(StudyError, match="another deck"):
-        check(prints, found, NETLIST, DECK + "* changed\n", samples=4)
+        check(prints, found, NETLIST, DECK.replace("{vref}", "{vref + 0.01}"), samples=4)
+
+
+def test_comments_and_blank_lines_leave_the_results_current(tmp_path):
+    prints, found = read(results(tmp_path))
+    check(prints, found, "* extracted by Magic\n" + NETLIST + "\n", DECK + "* a new comment\n\n", samples=4)
+    with pytest.raises(StudyError, match="another netlist"):
+        check(prints, found, NETLIST.replace("INP INN", "INP  INN"), DECK, samples=4)
 
 
 def test_missing_sample_is_refused(tmp_path):

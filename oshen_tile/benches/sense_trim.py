@@ -1,6 +1,6 @@
 from oshen_tile.benches import BenchError, log_values, post
 
-JOBS = 5                       # the two bracketing codes, then codes 7, 8 and 0
+JOBS = 6                       # the two bracketing codes, then codes 7, 8, 0 and 15
 PINS = ("vdd", "vss", "inp", "inn", "sae", "trim0", "trim1", "trim2", "trim3")
 NAMES = (("failed", "search_code", "lower_code", "trim_code", "offset", "rise_delay", "fall_delay", "held_low",
           "held_high", "held_last", "hold_level") + tuple(f"offset_{job}" for job in range(JOBS))
@@ -38,6 +38,7 @@ def figures(log, supply):
         "offset_untrimmed_mv": 1e3 * (raw["offset_2"] + raw["offset_3"]) / 2,
         "trim_code": int(raw["trim_code"]),
         "trim_reach_half_mv": 1e3 * (raw["offset_2"] - raw["offset_4"]) / 2,
+        "trim_reach_mv": 1e3 * (raw["offset_5"] - raw["offset_4"]) / 2,
         "trim_step_mv": 1e3 * (raw["offset_1"] - raw["offset_0"]),
         "output_errors": output_errors(raw, supply),
     }

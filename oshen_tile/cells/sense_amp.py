@@ -34,12 +34,12 @@ class Device:
 # SIZES
 # finger width and length in um, and fingers
 TAIL = (2.0, 0.13, 2)
-INPUT = (1.0, 0.5, 4)                  # each side, drawn ABBA in units of two fingers
+INPUT = (2.0, 0.5, 4)                  # each side, drawn ABBA in units of two fingers
 INPUT_DUMMIES = 2                      # one at each end of the pair's diffusion
-LATCH_N = (0.5, 0.5, 2)
+LATCH_N = (1.0, 0.5, 4)
 LATCH_P = (0.5, 0.5, 2)
 RESET = (1.0, 0.13, 1)
-UNIT = (0.15, 0.13)                    # trim unit capacitor, the least width
+UNIT = (0.28, 0.2)                     # trim unit capacitor
 PLATE_DRIVER = (0.3, 0.3, 0.6, 1.2)    # nMOS and pMOS finger width of bit i's plate inverters
 
 # finger width in um and fingers a device, nMOS then pMOS, every length 0.13 um

@@ -39,6 +39,15 @@ TWINS = [("SET", "CLEAR")]                        # besides the nets named _P an
 # see the same neighbours along the whole height and any offset from wiring stays small.
 NODES = ("LATCH_P", "LATCH_N")
 PAIRED = ("SAE", "TAIL", "VSS", "VDD")           # each on a mirrored pair of columns
+# Slots fixed about the axis. The plates' columns lie side by side between TRIM columns, none of which moves during
+# a decision: a plate beside a drain node, SAE or the output latch is pulled as they switch, and its units carry
+# that onto the latch node, which made some bits of the bank weigh several times their share. The tile runs DOUT
+# and TRIM down on Metal4 over their own columns and reaches SAE by a Metal4 pad, so SAE keeps a slot clear of
+# those columns on either side.
+FIXED_SLOTS = {"INP": (0,), "SAE": (-14, 14), "DOUT": (-16,),
+               "TRIM0": (-7,), "PLATE_P3": (-8,), "PLATE_P2": (-9,), "PLATE_P1": (-10,), "PLATE_P0": (-11,),
+               "TRIM2": (-12,), "TRIM1": (7,), "PLATE_N3": (8,), "PLATE_N2": (9,), "PLATE_N1": (10,),
+               "PLATE_N0": (11,), "TRIM3": (12,)}
 
 
 class SenseLayoutError(LayoutError):
@@ -247,9 +256,10 @@ class Floor(RowDrawing):
         wanted = [net for net, where in seen.items() if len(where) > 1 or net in PORTS]
         taken = {slot: [] for slot in range(-SLOTS, SLOTS + 1)}
         columns = {}
-        for net, x in fixed.items():
-            columns[net] = (x,)
-            taken[(x - AXIS) // TRACK_PITCH].append((-1, len(rows)))
+        for net, xs in fixed.items():
+            columns[net] = xs
+            for x in xs:
+                taken[(x - AXIS) // TRACK_PITCH].append((-1, len(rows)))
 
         def apart(one, other):
             (low, high), (other_low, other_high) = sorted((one, other))
@@ -498,7 +508,8 @@ def layout(templates):
     # ALONG X
     for row in rows:
         floor.place_x(row)
-    floor.assign_columns(rows, {"INP": AXIS})
+    floor.assign_columns(rows, {net: tuple(AXIS + slot * TRACK_PITCH for slot in slots)
+                                for net, slots in FIXED_SLOTS.items()})
     for row in rows:
         floor.assign_levels(row)
 

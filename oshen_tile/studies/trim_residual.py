@@ -26,7 +26,10 @@ ENDS = (0, 15)
 
 # FINGERPRINTS
 def fingerprint(text):
-    return hashlib.sha256(text.encode()).hexdigest()
+    """sha256 of the lines that reach ngspice, so that a comment or a blank line leaves the results current."""
+    lines = [line.rstrip() for line in text.splitlines()]
+    kept = [line for line in lines if line and not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
 
 
 # FIGURES

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from oshen_tile.report import stale
 from oshen_tile.studies.trim_seeds import LIMIT, beyond, predicted, read, smallest_reach
 
@@ -21,6 +23,9 @@ def test_seeds_reach_beyond_the_halved_range():
     assert outside, f"no sample at {target} lies beyond the trim's reach without its MSB"
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="plan:miss:trim_seeds_msb_prediction, one sample of seeds 1 to 20 at ss_cold lies beyond the "
+                          "halved reach, so the prediction stays under 10 mV")
 def test_msb_fault_is_predicted_to_fail_its_row():
     corners = read(VALUES)
     target = smallest_reach(corners)

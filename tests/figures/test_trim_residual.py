@@ -1,7 +1,5 @@
 from pathlib import Path
 
-import pytest
-
 from oshen_tile.studies import trim_residual
 from oshen_tile.studies.common import StudyError
 
@@ -9,9 +7,6 @@ ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "signoff" / "tile" / "netlists" / "sense_amp.spice"
 
 
-# Only the limit's assertion may count as the listed miss; a missing or stale results file raises StudyError.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="plan:miss:trim_residual_200, the trim range is spent at tt, ss_cold and ff_hot")
 def test_residual_over_200_samples_meets_the_offset_rows():
     if not NETLIST.is_file():
         raise StudyError(f"{NETLIST} is missing; signoff run signoff/tile.toml writes it")

@@ -20,12 +20,12 @@ The netlist comes from oshen_tile/cells/sense_amp.py and the layout from oshen_t
 | Device | Fingers | W / L (um) | Net |
 |---|---|---|---|
 | TAIL | 2 | 2.0 / 0.13 | SAE to VSS |
-| INPUT_P, INPUT_N | 4 each | 1.0 / 0.5 | INP and INN, ABBA on one diffusion |
-| INPUT_DUMMY | 2 | 1.0 / 0.5 | gate on VSS, one at each end of the pair |
-| LATCH_NP, LATCH_NN | 2 each | 0.5 / 0.5 | cross-coupled nMOS |
+| INPUT_P, INPUT_N | 4 each | 2.0 / 0.5 | INP and INN, ABBA on one diffusion |
+| INPUT_DUMMY | 2 | 2.0 / 0.5 | gate on VSS, one at each end of the pair |
+| LATCH_NP, LATCH_NN | 4 each | 1.0 / 0.5 | cross-coupled nMOS |
 | LATCH_PP, LATCH_PN | 2 each | 0.5 / 0.5 | cross-coupled pMOS |
 | RESET_* | 1 each | 1.0 / 0.13 | pMOS to VDD on both latch and both drain nodes |
-| UNIT_P*, UNIT_N* | 15 each side | 0.15 / 0.13 | trim units |
+| UNIT_P*, UNIT_N* | 15 each side | 0.28 / 0.2 | trim units |
 | SET, CLEAR | inverters | n 0.3, p 0.6 | latch node to the output latch |
 | HOLD, HOLD_B | NOR2 | n 0.3, p 0.5 | output latch |
 | DOUT | inverter | n 0.5, p 1.0 | output |
@@ -40,23 +40,35 @@ A plate at VSS leaves its units in inversion, which adds their gate capacitance 
 Code k therefore puts k units on LATCH_P and 15 - k on LATCH_N, an imbalance of 2k - 15 units, and a higher code raises the offset.
 The gallery's capbank_4b grounds a plate through a switch and lets an off plate float, and its review (V3) found the float level set by leakage and by past reads.
 Every plate here is driven, so no plate floats and the step that sense_trim measures is the step in use.
-The unit is the kit's least width, 0.15 / 0.13 um, drawn as the PCell's dogbone.
+The unit is 0.28 / 0.2 um, drawn as the PCell's dogbone.
+A plate must also stay still while the latch decides, because an on unit carries any swing of its plate onto the latch node.
+The plates' Metal3 columns therefore lie side by side between the TRIM columns, and no net that switches during a decision runs beside them (section Layout).
 
 ## Layout
 
-The cell is 17.44 um wide, the width of its four columns, and 43.1 um tall (751.7 um2 from LVS).
+The cell is 17.44 um wide, the width of its four columns, and 40.8 um tall (711.9 um2 from LVS).
 It is mirrored about x = 8.72 um, where INP runs on Metal4 to the top edge.
 
 | y (um) | Block | Contents |
 |---|---|---|
 | 0 | VSS rail, Metal1 | |
-| 0.40 to 5.58 | p+ guard ring on VSS | input pair, dummy, P P N N N N P P, dummy, on one diffusion |
-| 6.08 to 25.13 | p+ ring on VSS | latch nMOS and tail, the unit rows (P side left, N side mirrored), the nMOS of the logic |
-| 26.13 to 31.31 | n+ ring on VDD, own n-well | reset pMOS and latch pMOS |
-| 32.55 to 42.44 | n+ ring on VDD, own n-well | pMOS of the logic |
-| 42.84 | VDD rail, Metal1 | |
+| 0.40 to 6.58 | p+ guard ring on VSS | input pair, dummy, P P N N N N P P, dummy, on one diffusion |
+| 7.08 to 24.49 | p+ ring on VSS | latch nMOS and tail, the unit rows (P side left, N side mirrored), the nMOS of the logic |
+| 25.49 to 30.67 | n+ ring on VDD, own n-well | reset pMOS and latch pMOS |
+| 31.91 to 40.16 | n+ ring on VDD, own n-well | pMOS of the logic |
+| 40.56 | VDD rail, Metal1 | |
 
-Each net that leaves its row takes a Metal3 column, and LATCH_P and LATCH_N take mirrored columns with empty slots beside them.
+Each net that leaves its row takes a Metal3 column on slots 0.41 um apart about the axis, and LATCH_P and LATCH_N take mirrored columns with empty slots beside them.
+Some slots are fixed, counted from the axis with the P side negative:
+
+| Slot | Net | Reason |
+|---|---|---|
+| 0 | INP | the muxed line arrives on Metal4 at the axis |
+| -7 and -12, 7 and 12 | TRIM0 and TRIM2, TRIM1 and TRIM3 | static, so they shield the plates |
+| -8 to -11, 8 to 11 | PLATE_P3 to PLATE_P0, PLATE_N3 to PLATE_N0 | side by side between TRIM columns |
+| -14 and 14 | SAE | clear of the tile's Metal4 over DOUT and TRIM either side of its Metal4 pad |
+| -16 | DOUT | |
+
 The other ports are labelled on their Metal3 columns inside the cell, so the tile reaches them by Via3.
 
 Our layout check, oshen_tile/checks/guard_ring.py, reads the GDS and runs in `make test` (tests/test_guard_ring.py) and as `make check-guard-ring`.
@@ -71,8 +83,8 @@ Its tests hold a good layout, a rotated one, gaps of 5 nm and 1 nm, a side short
 ## Bench
 
 benches/sense_trim.sp runs a sample in one ngspice run.
-It averages every pin's current over 5 ns after 15 ns with SAE low, searches the code from the MSB with both inputs at VREF, bisects the input at the two codes that bracket the search's result over +-150 mV to 0.1 mV, keeps the code with the smaller offset, bisects codes 7, 8 and 0 to 0.5 mV, and times DOUT.
-A comparison reads the latch nodes 50 ps before SAE starts to fall, and the side that has fallen further decides, so the decision is the one that the latch resolves to and DOUT takes.
+It averages every pin's current over 5 ns after 15 ns with SAE low, searches the code from the MSB with both inputs at VREF, bisects the input at the two codes that bracket the search's result over +-150 mV to 0.1 mV, keeps the code with the smaller offset, bisects codes 7, 8, 0 and 15 to 0.5 mV, and times DOUT.
+A comparison reads the latch nodes 50 ps before SAE starts to fall, and the side that has fallen further decides, so the decision is the one that the latch has resolved to by then.
 SAE is 4 ns wide, and 10 ns at -40 C, where the extracted latch takes longer to settle.
 A bracket whose ends give the same decision fails the run, and a narrow bracket about a predicted value is widened to the whole bracket before that.
 The resolve run holds the chosen code and fires SAE three times with the same width, at -10, +10 and -10 mV, and DOUT is read after each pulse ends.
@@ -83,6 +95,7 @@ The resolve run holds the chosen code and fires SAE three times with the same wi
 | offset_untrimmed_mv | mean of the offsets at codes 7 and 8, the imbalance of zero units |
 | trim_code | chosen code |
 | trim_reach_half_mv | half the offset span of codes 0 to 7, the three lower bits with the MSB held at 0 |
+| trim_reach_mv | half the offset span of codes 0 to 15, the whole bank |
 | trim_step_mv | offset step between the two bracketing codes |
 | resolve_ns | SAE at 50% to DOUT at 50%, the slower of the two edges |
 | output_errors | DOUT reads after SAE falls that differ from the input's sign |
@@ -92,83 +105,79 @@ The output latch is bistable while SAE is low, and the operating point lands on 
 The hold run therefore waits 15 ns, and at ss and -40 C the latch can still sit near that point, so the hold figure is read at tt only, where the stretch row sense_hold takes it.
 
 trim_reach_half_mv is measured with the MSB's units still on the nodes, which is the load in use but not the load of the trim_msb_dropped fault.
-Removing the MSB pair takes 8 units off each node, so the lower bits' step grows and the true reach without the MSB is larger than this figure.
-The trim-seed prediction below is therefore optimistic about catching the fault, and the fault's own run in signoff is what decides.
+trim_reach_mv is the whole bank's reach, and the fault's own run measures it with the fault's load, so the fault is aimed at the row trim_reach_cold on that figure (section Results).
 
 ## Sizing
 
 VREF was fixed at 0.7 V before sizing.
-We measured the trim step and the untrimmed offset on the schematic with `signoff sim signoff/tile.toml sense_trim --schematic` on the working tree before the first commit of this cell, and then with our own runs of the same bench (oshen_tile/studies/common.py, run_bench, seeds 1 to 20).
+Two bounds set the bank.
+With the nearer of the two bracketing codes the residual is at most half a step, and a uniform residual gives 3 sigma = 0.87 steps, so the step may not pass about 10 mV at ff_hot, where it is largest.
+At ss_cold, where it is least, the 7.5 steps either side of mid-scale must reach past the untrimmed offset of the outer samples.
+On the extracted cell the step at ff_hot is about four times the step at ss_cold, so the range at ss_cold can be no wider than about +-17 mV, and the untrimmed sigma there must stay near 4 mV.
 
-| Attempt | Unit | Corner | Step between bracketing codes (mV) | Untrimmed sigma (mV) | Residual, abs(mean) + 3 sigma (mV) |
+The untrimmed offset is the threshold mismatch of the input pair and of the latch nMOS pair, and the latter reaches the input multiplied.
+On the extracted cell without mismatch, a 10 mV rise of LATCH_NP's threshold moves the trip point at code 7 by 12.1 mV at tt, 8.1 mV at ss_cold and 17.7 mV at ff_hot.
+At ss_cold the kit's threshold mismatch of 3.9 mV um then gives 2.8 mV for the input pair and 0.81 times 3.9 mV for the latch pair, 4.2 mV together, which is the sigma of the 200 samples below.
+The trim acts on the same latch nodes, so its step moves with the corner and with the sizes much as this gain does, and a larger unit or a smaller latch mismatch is what widens the range in units of sigma.
+The latch nMOS therefore take four fingers of 1.0 / 0.5 um on each side, four times the area of 2 fingers of 0.5 / 0.5 um, the input pair fingers of 2.0 / 0.5 um, and the unit 0.28 / 0.2 um, whose 0.2 um channel has the lower threshold and stays in inversion further down the latch node's fall.
+
+The gains above and the nominal trip points below come from ngspice runs of our own outside the project, a copy of the bench's comparison bisected to 0.1 mV at each code on the extracted cell without mismatch; the script is not committed.
+
+| Corner | Code 0 (mV) | Code 7 (mV) | Code 8 (mV) | Code 15 (mV) | Step between codes (mV) |
 |---|---|---|---|---|---|
-| 1 | 0.2 / 0.13 | tt, 40 samples | 5.27 to 9.45 | 15.5 | 5.76 |
-| 1 | 0.2 / 0.13 | ss_cold, 19 samples | 2.71 to 5.05 | 10.2 | within 1.5 in every sample; the twentieth failed in the bench's earlier hold run |
-| 1 | 0.2 / 0.13 | ff_hot, 20 samples | 10.62 to 16.19 | 23.3 | 11.61 |
-| 2 | 0.15 / 0.13 | ss_cold, 20 samples | 2.59 mean | 10.6 | 2.82 |
-| 2 | 0.15 / 0.13 | ff_hot, 20 samples | 10.25 mean | 23.8 | 9.73 |
+| tt | -27.0 | -0.4 | 3.9 | 34.8 | 3.6 to 4.8 |
+| ss_cold | -13.9 | 0.2 | 2.6 | 18.0 | 1.9 to 2.4 |
+| ff_hot | -50.6 | -1.6 | 6.0 | 67.1 | 6.6 to 9.7 |
 
-With the nearer of the two bracketing codes the residual is at most half a step, and a uniform residual gives 3 sigma = 0.87 steps, so the step may not pass about 11 mV at the corner where it is largest, ff_hot.
-The range is 7.5 steps each way at the corner where the step is smallest, ss_cold, where the first attempt's unit gave 7.5 x 3.1 = 23 mV against an untrimmed offset of up to 21.6 mV.
-The step moves by a factor of 3.5 between ss_cold and ff_hot, more than the architecture's first estimate of 0.6 to 1.6 times the tt step, so a 4-bit bank leaves little room at either end.
-We took the least unit, the second attempt, which brings ff_hot under 10 mV at the cost of the range at ss_cold.
-
-The nominal steps of the chosen design on the schematic, sample 0 of our own runs:
-
-| Corner | tt | ss_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
-|---|---|---|---|---|---|---|---|
-| step at codes 7 and 8 (mV) | 5.57 | 2.71 | 10.18 | 3.30 | 6.52 | 4.91 | 8.42 |
-| mean step, codes 0 to 8 (mV) | 4.86 | 2.47 | 8.82 | 2.89 | 5.80 | 4.44 | 7.99 |
-| reach without the MSB (mV) | 16.65 | 8.51 | 30.20 | 9.91 | 19.93 | 15.32 | 27.75 |
-| resolve, 10 mV (ns) | 1.92 | 3.18 | 1.80 | 2.09 | 2.24 | 2.21 | 2.02 |
-
-The halved range is smallest at ss_cold, so the trim_msb_dropped fault is aimed at offset_cold.
+Every step is positive, so a higher code raises the offset at every code, and the steps grow toward code 15 because the imbalance weighs more as it grows.
+The halved range is smallest at ss_cold, where the fault's row sits.
 
 ## Results
 
-These figures come from `signoff sim signoff/tile.toml sense_trim` on the extracted cell, at each corner with the rows' samples, on the working tree of commit 3ffa00c before it was committed. The clean-clone CI run of 3ffa00c (CI ledger) gave the same three offset figures and the same sense_output, sense_step and sense_hold figures.
-DRC, LVS and extraction were clean in `signoff run signoff/tile.toml --only drc,lvs,pex` on the same layout.
+These figures come from `signoff run signoff/tile.toml` on the working tree of the commit that mends the trim, before it was committed, at each corner with the rows' samples and sample 0 for the rows without mismatch.
+DRC, LVS and extraction were clean in the same run, and it ended SIGNOFF OPEN with only the tile's pattern rows open and the four faults caught.
 
 | Row | Limit | tt (40 samples) | ss_cold (20) | ff_hot (20) |
 |---|---|---|---|---|
-| offset, offset_cold, offset_hot (abs(mean) + 3 sigma) | 10 mV | 6.33 mV | 5.06 mV | 5.24 mV |
-| residual, each sample | | -5.46 to 6.48 mV | -1.87 to 4.36 mV | -2.09 to 5.09 mV |
-| untrimmed offset, each sample | | -18.6 to 21.4 mV | -8.9 to 12.0 mV | -18.8 to 31.2 mV |
-| reach without the MSB, each sample | | 6.13 to 7.53 mV | 3.49 to 4.38 mV | 10.4 to 12.8 mV |
-| trim code | | 0 to 15 | 0 to 15 | 0 to 13 |
-| step between bracketing codes, sample 0 | | 1.17 mV | 0.51 mV | 2.64 mV |
-| resolve, sample 0 | | 4.66 ns | not measured | 3.09 ns |
-| DOUT reads wrong, sample 0 | 0 (stretch) | 0 | 2 of 3 | 0 |
-| hold current, sample 0 | | 0.31 nA | | 88.9 nA |
+| offset, offset_cold, offset_hot (abs(mean) + 3 sigma) | 10 mV | 3.86 mV | 1.94 mV | 7.20 mV |
+| residual, each sample | | -2.01 to 2.16 mV | -1.06 to 0.99 mV | -3.77 to 3.55 mV |
+| untrimmed offset, each sample | | -7.19 to 13.61 mV | -6.09 to 10.45 mV | -9.11 to 18.70 mV |
+| reach without the MSB, each sample | | 12.63 to 13.88 mV | 6.68 to 7.51 mV | 23.72 to 25.89 mV |
+| trim_reach_cold, reach of the whole bank, each sample | 13 mV or more | | 15.01 to 17.25 mV | |
+| trim code | | 4 to 9 | | |
+| step between bracketing codes, sample 0 | | 4.32 mV | 2.05 mV | 7.69 mV |
+| resolve, sample 0 | | 3.68 ns | 6.27 ns | 3.22 ns |
+| sense_output, DOUT reads wrong, sample 0 | 0 | 0 | 0 | 0 |
+| hold current, sample 0 | | 0.34 nA | | |
 
-The extracted trim is far weaker than the schematic's: its reach without the MSB at tt is 7 mV against 17 mV, and the step between codes 7 and 8 is 1.2 mV against 5.6 mV.
-The extraction gives LATCH_P and LATCH_N 14.09 and 13.90 fF of wiring, because their Metal3 columns run the cell's height from the latch rows to the output logic at the top, and that load dilutes the units' capacitance.
-The weaker trim narrows the steps, so the residual rows pass with room at ff_hot, but samples at codes 0 and 15 show that the range is spent at tt and ss_cold, and the residual reaches 6.5 mV there.
-The same load makes the amplifier slow: 10 mV resolves in 4.7 ns at tt, and at ss_cold two of the three 4 ns pulses ended with DOUT on the wrong side (plan:miss:sense_output_extracted).
-A shorter floorplan with the output logic beside the latch is the next change, and it will move the step back toward the schematic's, so the three offset rows must be run again with it.
-One such floorplan was drawn and not kept: it put the reset and latch pMOS just above the pair and SET and CLEAR beside the units, and cut LATCH_P and LATCH_N to 9.01 and 9.15 fF. With it the search never chose a code above 7 at any corner, and offset gave 29.9 mV at tt, 26.4 mV at ss_cold and 35.5 mV at ff_hot in `signoff sim` on the extracted cell, so the MSB had lost its effect there. We have not found why yet.
+The residual rows hold at every corner, and at ff_hot, where the step is largest, with 2.8 mV to spare.
+Every sample's code lies well inside 0 to 15, so the range is no longer spent at any corner.
+The wider pulse at -40 C gives the extracted latch time to resolve 10 mV, which it does in 6.3 ns at ss_cold, and sense_output now holds at all three corners.
 
-The trim_msb_dropped fault was tried before it landed, on a patched copy of this tree with `signoff sim` at ss_cold and 20 samples: offset_cold gave 21.8 mV, so the fault fails its row.
-From the clean run's per-sample values, oshen_tile/studies/trim_seeds.py predicts 10.8 mV at ss_cold with the MSB removed, with 14 of 20 samples beyond the halved reach.
-tests/figures/test_trim_range_seeds.py makes the same prediction from each CI run's values.
+The trim_msb_dropped fault leaves the three lower bits, whose reach at ss_cold is 6.7 to 7.5 mV, and all but one of seeds 1 to 20 lie within it. A review's run of the fault's layout gave 6.43 mV for offset_cold, which passes.
+The fault is therefore aimed at trim_reach_cold, where the same review found at most 8.1 mV in every one of the 20 samples, and the faults check of the run above caught it.
+From the clean run's per-sample values, oshen_tile/studies/trim_seeds.py predicts 2.84 mV for offset_cold with the MSB removed, with one of 20 samples beyond the halved reach, and tests/figures/test_trim_range_seeds.py keeps that prediction as a listed miss (plan:miss:trim_seeds_msb_prediction).
 
-Our guard-ring check passes on the drawn cell, and each of the patches guard_ring_removed and input_dummies_removed makes it fail while DRC and LVS still pass, on a patched copy.
+Our guard-ring check passes on the drawn cell, and each of the patches guard_ring_removed and input_dummies_removed makes it fail while DRC and LVS still pass, in the same run's faults check.
 
 ## Residual over 200 samples
 
 The offset rows take 40 samples at tt and 20 at ss_cold and ff_hot, which hold few of the samples whose untrimmed offset lies past the trim's range.
 oshen_tile/studies/trim_residual.py (`make trim-residual`) runs the sense_trim bench itself on the extracted cell over samples 1 to 200 at each of the three corners, with the seeds that signoff gives, and writes each sample's figures to doc/runs/trim_residual.csv with the sha256 of the netlist and of the bench.
 tests/figures/test_trim_residual.py refuses that file unless both fingerprints match signoff's extraction and the bench of the same run, and holds |mean| + 3 sigma at each corner against the rows' 10 mV.
-On the working tree of the commit that adds the study it gave:
+A comment or a blank line in either file leaves the fingerprint as it was.
+On the working tree of the commit that mends the trim it gave:
 
 | Corner | Samples 1 to 200 (mV) | 1 to 40 | 41 to 80 | 81 to 120 | 121 to 160 | 161 to 200 | Least and greatest (mV) | At code 0 or 15 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.90 | 8.54 | 9.12 | 13.92 | 13.08 | 19.39 | -18.86 to 23.91 | 64 |
-| ss_cold | 12.13 | 8.12 | 10.49 | 12.02 | 13.11 | 17.38 | -14.25 to 19.23 | 84 |
-| ff_hot | 13.78 | 9.46 | 6.65 | 16.62 | 13.16 | 21.32 | -23.99 to 29.19 | 42 |
+| tt | 3.60 | 3.86 | 3.74 | 3.40 | 3.72 | 3.76 | -2.09 to 2.16 | 0 |
+| ss_cold | 1.94 | 1.80 | 2.08 | 2.08 | 1.95 | 1.97 | -1.28 to 1.35 | 0 |
+| ff_hot | 6.95 | 7.32 | 6.71 | 6.86 | 7.52 | 7.27 | -4.14 to 3.85 | 0 |
 
-Every corner misses 10 mV (plan:miss:trim_residual_200), and a third of the samples end on code 0 or 15, because the range is about one untrimmed sigma each way.
-The longest sample took 41.5 CPU-seconds, and the study about three CPU-hours.
+Every block of 40 meets 10 mV at every corner, and no sample ends on code 0 or 15.
+The untrimmed offset over the 200 samples has a sigma of 5.6 mV at tt, 4.2 mV at ss_cold and 7.9 mV at ff_hot, the codes chosen run from 3 to 10, 2 to 11 and 4 to 9, and at ss_cold the untrimmed offset spans -8.4 to +12.9 mV against a reach of 14.5 to 17.3 mV.
+Samples 1 to 40 at tt and 1 to 20 at the other corners are the offset rows' samples, and the study gives the rows' figures for them.
+The longest sample took 24.8 CPU-seconds with three other runs on the machine, and the study about three CPU-hours.
 
 ## Trim reach by hand
 
@@ -184,22 +193,23 @@ oshen_tile/studies/trim_reach.py takes each part from a small ngspice run at tt 
 Each charge is taken from ramps of 1 and 2 ns, and twice the first less the second drops any conducted charge.
 The measured figure is trim_reach_half_mv of sense_trim at tt, sample 0, on the same netlist.
 The comparison fails when measured over hand lies outside 1/1.5 to 1.5, which catches a factor of 2 and a bank wired in the wrong sense.
-`make trim-reach` prints the table below, and on the working tree of the commit that adds this section it gave:
+`make trim-reach` prints the table below, and on the working tree of the commit that mends the trim it gave:
 
 | View | dC (fF) | C (fF) | Id / gm (V) | Hand (mV) | Measured (mV) | Ratio |
 |---|---|---|---|---|---|---|
-| schematic | 0.1019 | 9.05 | 0.1536 | 12.10 | 16.65 | 1.38 |
-| extracted | 0.1019 | 19.64 | 0.1536 | 5.58 | 6.79 | 1.22 |
+| schematic | 0.4027 | 18.06 | 0.1251 | 19.53 | 28.52 | 1.46 |
+| extracted | 0.4027 | 28.43 | 0.1251 | 12.40 | 13.35 | 1.08 |
 
-The extracted node carries 10.6 fF more than the schematic's, which the hand figure turns into the drop from 17 to 7 mV of reach, so the wiring alone accounts for the weaker extracted trim.
-The hand figure lies 18 to 28% below the measured one in both views. It takes Id / gm at the start of the decision, and as the drains fall the input devices leave saturation, their gm / Id falls and the capacitance imbalance weighs more.
+The extracted node carries 10.4 fF more than the schematic's, which the hand figure turns into the drop from 28.5 to 13.4 mV of reach, so the wiring alone accounts for the weaker extracted trim.
+The hand figure lies 7 to 32% below the measured one. It takes Id / gm at the start of the decision, and as the drains fall the input devices leave saturation, their gm / Id falls and the capacitance imbalance weighs more, most of all on the schematic's lighter nodes, whose ratio lies near the band's edge.
 tests/test_trim_reach_hand.py makes the schematic comparison in `make test`'s first step, and tests/figures/test_trim_reach_extracted.py makes the extracted one on signoff's own extraction in the third step.
 
-One more reading bears on the compact floorplan that was not kept. Before we rebuilt the cells for this section, build/extracted still held that floorplan's extraction, and the same study gave C = 14.94 fF there, a hand figure of 7.33 mV and a measured 5.76 mV, a ratio of 0.79.
-So that floorplan lost more trim than its node capacitance explains, which points at coupling of the plates or of the drain nodes onto the latch nodes rather than at the load. We have not checked this.
 
 ## Weaknesses
 
-- A floating input moves the trip point by far more than the trim's range: at tt, INP on 25 fF fed through 1 GOhm moved it from +2.35 to +124 mV (plan:miss:sense_kickback). The bench drives both inputs from ideal sources.
-- A sample of sense_trim on the extracted cell took 16.4 CPU-seconds at tt while other runs shared the machine, against a budget of 10 (plan:miss:sense_trim_cpu).
+- A floating input moves the trip point by far more than the trim's range: at tt on the extracted cell, INP on 25 fF fed through 1 GOhm moved it from -0.39 to +156 mV, and the wider input pair makes this about 40 mV worse than the narrower one did (plan:miss:sense_kickback, design review A11). The bench drives both inputs from ideal sources.
+- Near the trip point DOUT can keep the previous decision while the latch nodes have resolved the other way, within 1.5 mV at tt, because the extracted output latch is slow (design review A12). A calibration in use that reads DOUT can land that far from the bench's code.
+- At tt the slower DOUT edge comes 3.5 to 3.8 ns into the 4 ns pulse over samples 1 to 20 (design review A13).
+- Each comparison starts with the output latch on its metastable point, which moved the trip point by up to 0.37 mV at ff_hot against a start from a rail (design review A14).
+- Samples 1 and 2 of sense_trim on the extracted cell took 11.3 and 9.8 CPU-seconds at tt with the machine otherwise idle, against a budget of 10, and samples at ss_cold, where every pulse is 10 ns, take about twice as long (plan:miss:sense_trim_cpu).
 - At ss_cold the output latch can sit near its metastable point for over 10 ns after a decision within a mV of the trip point.

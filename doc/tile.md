@@ -19,7 +19,7 @@ The origin is the lower left corner of the array's first cell, where the row dri
 | precharge | 0, -4.40 | y -8.66 to -4.40 |
 | column_mux | 0, -8.255 | y -14.96 to -7.86, sharing its VDD rail with the precharge |
 | write_driver | 0, -14.825 | y -18.56 to -14.70, sharing its VSS rail with the multiplexer |
-| sense_amp, four | 17.44 b, -61.265 | 17.44 um each, sharing the write driver's VDD rail |
+| sense_amp, four | 17.44 b, -58.985 | 17.44 um each, sharing the write driver's VDD rail |
 
 Every block was drawn to abut its neighbours, so the row lines, WWL, BL, MBL and the amplifiers' INP meet by abutment.
 The tile adds Metal4 bitlines across the column driver, which has none of its own, and an n-well across the 90 nm between the amplifiers' upper n-wells and the write driver's, which would otherwise break the well spacing rule.
@@ -55,19 +55,19 @@ The kit's filler macros fill only inside an EdgeSeal ring, so on our tile, which
 Each layer that the density deck checks gets the sparsest pattern that brings it 5 points over its minimum, keeping the filler spacings of the kit's decks, and 20 um windows already dense enough get none.
 Metal3 to Metal5 fill also leaves a strip 2 um wide along every bitline, from the array to the write driver, and along every muxed line over the amplifiers, to keep the fill's coupling off the read path.
 The kit's nofill layers would do the same for the fill, but Magic then drops most of a bitline's capacitance (BL0 fell from 24.8 to 7.2 fF in a trial extraction), so the strips are handed to the fill as keep-out regions instead.
-The densities below are those that oshen_tile/fill.py reports for the tile at 21f530c, and DRC with density = true passed on it in the clean-clone CI run of the CI ledger.
+The densities below are those that oshen_tile/fill.py reports for the tile on the working tree of the commit that mends the sense amplifier's trim, and DRC with density = true passed on it in `signoff run signoff/tile.toml` on the same tree.
 
 | Layer | Limits (%) | Drawn (%) | With fill (%) |
 |---|---|---|---|
-| Activ | 35 to 55 | 13.7 | 38.0 |
-| GatPoly | 15 or more | 8.9 | 19.0 |
-| Metal1 | 35 to 60 | 17.2 | 40.7 |
-| Metal2 | 35 to 60 | 10.7 | 42.1 |
-| Metal3 | 35 to 60 | 14.5 | 40.6 |
-| Metal4 | 35 to 60 | 4.5 | 42.8 |
-| Metal5 | 35 to 60 | 3.3 | 43.3 |
-| TopMetal1 | 25 to 70 | 7.2 | 33.5 |
-| TopMetal2 | 25 to 70 | 0.0 | 36.5 |
+| Activ | 35 to 55 | 14.4 | 36.5 |
+| GatPoly | 15 or more | 9.5 | 19.0 |
+| Metal1 | 35 to 60 | 17.6 | 40.1 |
+| Metal2 | 35 to 60 | 10.9 | 40.8 |
+| Metal3 | 35 to 60 | 14.5 | 42.3 |
+| Metal4 | 35 to 60 | 4.5 | 41.2 |
+| Metal5 | 35 to 60 | 3.4 | 43.1 |
+| TopMetal1 | 25 to 70 | 7.3 | 31.4 |
+| TopMetal2 | 25 to 70 | 0.0 | 30.1 |
 
 The windowed density rules see the tile whole, because it is smaller than their 800 um window, so only the global figures bind here.
 The kit's antenna deck is not run by signoff and has not run on the tile (plan:check:antenna); the long Metal4 bitlines and trunks are the likely places for it to find something.
@@ -78,18 +78,18 @@ Magic does not extract the filler purpose, so the extracted tile carries no fill
 oshen_tile/studies/fill_coupling.py (`python -m oshen_tile.studies.fill_coupling`) bounds it once: it moves the metal fill of a copy onto the drawing purpose, extracts the copy with `signoff extract`, and takes each line's load as the sum of every extracted capacitor on it, which is the load with every fill net tied to VSS.
 Activ and GatPoly fill stay on the filler purpose in the copy, because on the drawing purpose they would form transistors.
 We did not simulate the copy.
-At 21f530c it gave:
+On the working tree of the commit that mends the sense amplifier's trim it gave:
 
 | Line | Without fill (fF) | Fill tied to VSS (fF) | Change |
 |---|---|---|---|
-| BL, least (BL0) | 24.92 | 25.26 | +1.4% |
-| BL, worst (BL9) | 24.87 | 26.71 | +7.4% |
-| MBL, least (MBL3) | 22.31 | 26.95 | +20.8% |
-| MBL, worst (MBL0) | 23.97 | 28.54 | +19.1% |
+| BL, least (BL13) | 24.81 | 25.30 | +2.0% |
+| BL, worst (BL7) | 24.80 | 26.65 | +7.5% |
+| MBL, least (MBL2) | 24.86 | 28.49 | +14.6% |
+| MBL, worst (MBL0) | 24.82 | 28.67 | +15.5% |
 
-The pattern and read-current benches must take the larger load. The worst muxed column is BL2 through MBL0, with 26.65 and 28.54 fF of wiring, 55.19 fF in all against 48.95 fF extracted.
+The pattern and read-current benches must take the larger load. The worst muxed column is BL2 through MBL0, with 26.64 and 28.67 fF of wiring, 55.31 fF in all against 49.81 fF extracted.
 Before the strips were kept free, the same study gave up to +22.9% on a bitline and +51.3% on a muxed line, and a worst column of 64.36 fF.
-The muxed lines still gain the most, because below Metal3 the fill is not kept off them and they run 43 um over the amplifiers.
+The muxed lines still gain the most, because below Metal3 the fill is not kept off them and they run 39 um over the amplifiers.
 
 ## Leakage
 
@@ -100,10 +100,10 @@ Only Q is preloaded, because ngspice clears the row of each .ic node against eve
 
 | Preload | i_hold_na (nA) | Hand (nA) | Ratio |
 |---|---|---|---|
-| all 0 | 70.74 | 70.7 | 1.00 |
-| all 1 | 19.69 | 19.6 | 1.00 |
+| all 0 | 70.86 | 70.9 | 1.00 |
+| all 1 | 19.80 | 19.8 | 1.00 |
 
-The figures come from `signoff sim` of the leakage bench at tt on the extracted tile, on the working tree of b769d3d before its fill was added, which Magic does not extract; the command took 99 CPU-seconds, its extraction included. The clean-clone CI runs of b769d3d and 21f530c gave the same 70.743 nA for the leakage row.
+The figures come from the leakage bench in `signoff run signoff/tile.toml` on the working tree of the commit that mends the sense amplifier's trim, before it was committed.
 The leakage row (100 nA at tt) is met with 29 nA to spare.
 The hand figure adds the cell's hold current from the hold-leakage study (Bit cell layout, section Hold leakage), 222.2 pA holding 0 and 22.7 pA holding 1 on the extracted cell, 256 times, to each periphery block's own hold current from its bench.
 
@@ -116,8 +116,8 @@ The hand figure adds the cell's hold current from the hold-leakage study (Bit ce
 | precharge | 0.20 | Bitline periphery, section Hold current |
 | column_mux | 0.76 | the same |
 | write_driver | 0.80 | the same |
-| four sense_amp | 1.24 | Sense amplifier, section Results, 0.31 nA each |
-| periphery | 13.85 | |
+| four sense_amp | 1.36 | Sense amplifier, section Results, 0.34 nA each |
+| periphery | 13.97 | |
 
 The array holding 0 takes 80% of the tile's hold current, almost all of it the off current of each cell's two long nMOS.
 
@@ -140,7 +140,7 @@ The vias are left out; each stack holds one cut a level, and Magic's contact rul
 ## Line RC
 
 Magic extracts capacitance only, and wire resistance matters only where a line is long.
-The table takes each line's wiring capacitance from `signoff extract` of the tile on the working tree of b769d3d before its fill and TopVia1 cuts were added (the sum of the extracted capacitors on the net; the fill-coupling study's run at 21f530c gives the bitlines within 0.2 fF of these) and its resistance from the kit's typical sheet resistance of 88 mOhm a square on Metal2 to Metal4, and compares R times C, twice the distributed line's delay, with 2% of the time the line is given.
+The table takes each line's wiring capacitance from `signoff extract` of the tile on the working tree of b769d3d before its fill and TopVia1 cuts were added (the sum of the extracted capacitors on the net; the fill-coupling study's run at 21f530c gives the bitlines within 0.2 fF of these) and its resistance from the kit's typical sheet resistance of 88 mOhm a square on Metal2 to Metal4, and compares R times C, twice the distributed line's delay, with 2% of the time the line is given. MBL3's row is taken again from the fill-coupling study's extraction of the tile as drawn, on the working tree of the commit that mends the sense amplifier's trim, because the amplifiers' height changed with it.
 
 | Line | Metal | Length (um) | R (Ohm) | Wiring C (fF) | R C (ps) | Time given | 2% (ps) |
 |---|---|---|---|---|---|---|---|
@@ -148,13 +148,13 @@ The table takes each line's wiring capacitance from `signoff extract` of the til
 | WWL15 | Metal2 | 48.6 | 21.4 | 21.2 | 0.45 | WWL rise, 1 ns | 20 |
 | BL15 | Metal4 | 63.4 | 27.9 | 24.7 | 0.69 | precharge, 3 ns | 60 |
 | VVSS15 | Metal3 | 69.8 | 30.7 | 23.4 | 0.72 | bitline development, 12 ns | 240 |
-| MBL3 | Metal4 | 51.6 | 22.7 | 22.5 | 0.51 | write settle, 2 ns | 40 |
+| MBL3 | Metal4 | 49.3 | 21.7 | 23.2 | 0.50 | write settle, 2 ns | 40 |
 
 Every line stays below a tenth of its 2%. The gates that each line drives are not in the wiring figure, and they would have to add more than 16 times the wiring to bring WL15 to its 2%, while sixteen cells' gates come to a few tens of fF. The tile is therefore extracted with capacitance only (parasitics = "c").
 VVSS15 also carries the row's read current, and its 30.7 Ohm give the far cell about 5 mV at 320 uA, which the row_drive bench already includes through its own wire resistors.
 
 ## Area
 
-The tile's bounding box is 13292 um2 (tile_16x16.area_um2 in the CI run of 21f530c), 51.9 um2 a bit.
+The tile's bounding box is 13020 um2 (tile_16x16.area_um2 in `signoff run signoff/tile.toml` on the working tree of the commit that mends the sense amplifier's trim), 50.9 um2 a bit.
 The array alone is 69.76 um by 48.56 um, 13.2 um2 a bit, and the periphery takes three quarters of the tile, because a 16x16 tile carries a whole row driver, four sense amplifiers and the trunks for only 256 bits.
 The kit's own 6T macros take 3.9 to 4.9 um2 a bit, so our tile is about ten times larger a bit; most of that is the periphery's share at this size and the rest the 9T cell at 15.7 um2.
