@@ -93,3 +93,21 @@ def test_finger_mismatch_is_refused(templates, monkeypatch):
     monkeypatch.setattr(sense_amp_layout, "expected_fingers", lambda: ["NOTHING_0"])
     with pytest.raises(sense_amp_layout.SenseLayoutError, match="differ"):
         sense_amp_layout.layout(templates)
+
+
+# FIXED COLUMNS
+def test_plates_sit_only_beside_static_columns():
+    static = ("PLATE_", "TRIM")
+    by_slot = {slot: net for net, slots in sense_amp_layout.FIXED_SLOTS.items() for slot in slots}
+    plates = [slot for slot, net in by_slot.items() if net.startswith("PLATE_")]
+    assert len(plates) == 2 * sense_amp.TRIM_BITS
+    for slot in plates:
+        for neighbour in (slot - 1, slot + 1):
+            assert by_slot.get(neighbour, "").startswith(static), f"{by_slot[slot]} has slot {neighbour} beside it"
+
+
+def test_sae_pad_keeps_a_slot_from_the_tile_metal4_columns():
+    by_slot = {slot: net for net, slots in sense_amp_layout.FIXED_SLOTS.items() for slot in slots}
+    for slot in sense_amp_layout.FIXED_SLOTS["SAE"]:
+        for neighbour in (slot - 1, slot + 1):
+            assert by_slot.get(neighbour) not in ("DOUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "INP")
