@@ -7,7 +7,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from oshen_tile.cells.sense_amp import TRIM_BITS
 from oshen_tile.studies.common import StudyError, run_bench
+from oshen_tile.studies.trim_seeds import LIMIT
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "studies" / "trim_residual"
@@ -19,9 +21,8 @@ COMMAND = "python -m oshen_tile.studies.trim_residual"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 200
 BLOCK = 40                     # samples in each block of the table, the tt row's count
-LIMIT = 10.0                   # mV, the offset rows' bound on |mean| + 3 sigma
 FIELDS = ("corner", "sample", "offset_mv", "offset_untrimmed_mv", "trim_code", "trim_step_mv", "cpu_s")
-ENDS = (0, 15)
+ENDS = (0, 2 ** TRIM_BITS - 1)
 
 
 # FINGERPRINTS
@@ -168,9 +169,11 @@ def main():
     prints, found = read(RESULTS)
     check(prints, found, netlist, deck)
     table = summary(found)
+    figures = {corner: row["figure"] for corner, row in table.items()}
+    greatest = worst(figures)
     print(report(table))
-    print(f"\nThe greatest figure is {table[worst({corner: row['figure'] for corner, row in table.items()})]['figure']:.2f} mV "
-          f"against the rows' {LIMIT:g} mV. The longest sample took {max(row['cpu_s'] for row in rows):.1f} CPU-seconds.")
+    print(f"\nThe greatest figure is {figures[greatest]:.2f} mV at {greatest}, against the rows' {LIMIT:g} mV. "
+          f"The longest sample took {max(row['cpu_s'] for row in rows):.1f} CPU-seconds.")
     return 0
 
 
