@@ -1,7 +1,7 @@
 Review table
 ============
 
-We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. A10 is the residual offset over 200 samples, found once the bench decided on the latch's final state. A11 to A14 come from an adversarial review of the mended sense amplifier, which ran its own cases on the extracted cell and carry the severity it gave them. T1 to T5 come from the section Review of the third revision of Design review of the first plan and carry the severity it gave them. T6 to T14 come from an adversarial review of the assembled tile, which read the tile as built before its fill existed, ran its own cases on the schematic and the GDS, and carry the severity it gave them. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
+We follow every review finding on the tile to the test or run that covers it today. R1 to R10 come from Design review of the first plan, and S1 to S5 from its section Review of the second revision. The cases Weak cell read and Calibration VREF were found later, by reading the oshen-tile architecture. The rows Study sets outside the frame and LU.b stricter than the deck are notes that the review of the second revision made beside its findings, and their inputs are kept under tests/cases/review. The row Column word line is the first review's confirmation that WL must run along the row. B1 to B6 come from a review of the bit-cell benches, which ran its own cases on the extracted cell, and carry the severity it gave them. G1 to G8 come from a review of the layout primitives, which drew 38 accepted and 22 refused parameter sets and ran DRC and LVS on them, and it gave no severity. V1 to V8 come from a review of the gallery's benches, which ran broken copies of the cells through them, and carry the severity it gave them. M1 to M8 come from a mutation review of the post scripts under oshen_tile/benches at e5f37a1, which drew 40 single-token mutations with seed 20261225, applied each to a copy and ran the tests that name the module; 32 were caught and these 8 survived, and it gave no severity. D1 to D9 come from an adversarial review of the row and column drivers, which ran its own cases on the schematic; we kept its findings and cases but not a grading, and the rows read not graded. P1 to P6 come from an adversarial review of the bitline periphery's plan, which ran its own cases on the schematic and carry the severity it gave them; P7 is a hand check of ours that misses. D10 is the one survivor of our own mutation runs on the driver benches' post scripts, and D11 a hand check of ours that misses. A1 to A9 come from an adversarial review of the sense amplifier and its sense_trim bench, which ran its own cases on the schematic and carry the severity it gave them. A10 is the residual offset over 200 samples, found once the bench decided on the latch's final state. A11 to A14 come from an adversarial review of the mended sense amplifier, which ran its own cases on the extracted cell and carry the severity it gave them. T1 to T5 come from the section Review of the third revision of Design review of the first plan and carry the severity it gave them. T6 to T14 come from an adversarial review of the assembled tile, which read the tile as built before its fill existed, ran its own cases on the schematic and the GDS, and carry the severity it gave them. T15 comes from a write-and-read run on the extracted tile outside our benches, and was given no severity. The failing cases are given as the reviews state them. Their figures come from the reviewers' own runs and models, and for the two later cases from hand estimates.
 
 The first review listed only the findings it judged serious and graded them no further, so every R row reads serious. The S rows carry the severity that the review of the second revision gave them. The two later cases, the two notes and the confirmation were given no severity, and their rows read not graded. Where no cover exists yet, the row reads not built yet and names the part whose issue will build it. The cell area in R9 comes from ``signoff run signoff/tile.toml``.
 
@@ -357,7 +357,7 @@ The first review listed only the findings it judged serious and graded them no f
    * - A1 Kickback from a floating bitline
      - At tt, sample 5, code 7, INP on 25 fF fed through 1 GOhm moved the trip point from +2.35 mV to +124 mV, because INP fell from 0.700 to 0.498 V within 400 ps of SAE rising while INN stayed stiff. With 25 fF on INN as well it was 0.01 mV.
      - high
-     - None yet. The bench drives both inputs from ideal sources, as the calibration through VCAL nearly does, while a read leaves INP floating on the column. The fix must present matched impedances to both inputs, or cut the input gate area, or calibrate in the read's own state, and the read-current and pattern benches must show the result.
+     - None yet. The bench drives both inputs from ideal sources, while a read leaves INP floating on the column, and in a calibration through CAL the kickback pulls MBL through the two VCAL switches when SAE fires, so a search through CAL and VCAL does not find the trim code while plan:miss:sense_kickback stands. The fix must present matched impedances to both inputs, or cut the input gate area, or calibrate in the read's own state, and the read-current and pattern benches must show the result.
      - tests/test_sense_trim_bench.py, test_floating_input_keeps_the_trip_point, listed as plan:miss:sense_kickback. Not built yet, tile and pattern issues.
    * - A2 Offset at ff_hot near the limit
      - With the 0.2 / 0.13 um unit, ff_hot gave 11.61 mV over 20 samples with steps of 10.6 to 16.2 mV. With the 0.15 / 0.13 um unit it gave 9.73 mV, 0.27 mV inside the row.
@@ -494,4 +494,9 @@ The first review listed only the findings it judged serious and graded them no f
      - minor
      - The note now has each, and plan:check:antenna stands in signoff/pending.
      - 16x16 tile, sections Fill, Fill coupling, Power grid's drop and Line RC.
+   * - T15 Mirrored bitlines couple
+     - A 1 reads as 0 when the pair's other bitline discharges in the same read; BL0 and BL1 couple 15.22 of BL0's 24.92 fF.
+     - not graded
+     - None yet; the pair's bitlines need space or a shield.
+     - Not built yet, pattern issue (tile:spec:pattern).
 

@@ -4,7 +4,7 @@ oshen-tile is a Python library of laygo2 templates, grids and layout primitives 
 
 The library's primitives are a transistor array, a common-centroid pair, a current mirror, a binary capacitor bank and a guard ring, each of which returns its layout and its subcircuit together (doc/primitives.md). A gallery of their sizes is signed off on its own, with benches of mirror ratio, capacitor-bank step and pair offset.
 
-The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path (doc/bitline_periphery.md). `sense_amp` is a trimmed StrongARM sense amplifier with its calibration bench and our own guard-ring and dummy check (doc/sense_amp.md). `tile_16x16` places all of them as instances, adds the wiring, the power grid, the pins and our own fill, and carries the hold-leakage bench (doc/tile.md). Its pattern and read-current benches and its hand-over views (LEF, Verilog, Liberty and a datasheet) follow.
+The first block is `bitcell_9t`, a 9T bit-interleaved cell, and `row_driver` and `column_driver` turn the tile's address and control pins into its word lines (doc/drivers.md), and `precharge`, `column_mux` and `write_driver` form the bitline periphery with its calibration path, through which a search does not yet find the trim code, because the amplifier's kickback pulls MBL through the VCAL switches (doc/bitline_periphery.md). `sense_amp` is a trimmed StrongARM sense amplifier with its calibration bench and our own guard-ring and dummy check (doc/sense_amp.md). `tile_16x16` places all of them as instances, adds the wiring, the power grid, the pins and our own fill, and carries the hold-leakage bench (doc/tile.md). As built it reads a 1 as 0 when the other bitline of its mirrored column pair discharges in the same read, so it fails its pattern row. Its pattern and read-current benches and its hand-over views (LEF, Verilog, Liberty and a datasheet) follow.
 
 ## Building and testing
 

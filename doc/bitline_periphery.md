@@ -12,7 +12,8 @@ All three are our own static CMOS gates and switches, written as gate and switch
 | column_mux | MBL[b] | joined to BL[4b + ADDR[1:0]] while CAL is low, to VCAL while CAL is high |
 | write_driver | MBL[b] | driven to DIN[b] while WE and WLEN are high and CAL is low, floating otherwise |
 
-CAL holds the precharge, the column switches and the write driver off inside the cells, whatever PRE_B, ADDR, WE and WLEN do, so each sense amplifier sees VCAL against VREF.
+CAL holds the precharge, the column switches and the write driver off inside the cells, whatever PRE_B, ADDR, WE and WLEN do, and puts VCAL on each MBL.
+When SAE fires, the input pair's kickback pulls MBL through the two VCAL switches while VREF stays stiff, so a search through CAL and VCAL does not find the trim code while plan:miss:sense_kickback stands.
 The multiplexer does not wait for WLEN, so the addressed column's MBL is precharged through its switch together with the bitline.
 
 VCAL reaches MBL through two transmission gates in series.

@@ -24,6 +24,8 @@ The origin is the lower left corner of the array's first cell, where the row dri
 Every block was drawn to abut its neighbours, so the row lines, WWL, BL, MBL and the amplifiers' INP meet by abutment.
 The tile adds Metal4 bitlines across the column driver, which has none of its own, and an n-well across the 90 nm between the amplifiers' upper n-wells and the write driver's, which would otherwise break the well spacing rule.
 
+As built, the tile fails its pattern row: it reads a 1 as 0 when the other bitline of its mirrored column pair (columns 2k and 2k+1) discharges in the same read, because the mirrored cells put the pair's Metal4 bitlines side by side along the whole array, and `signoff extract signoff/tile.toml tile_16x16` at 2a94bbb gives 15.22 fF between BL0 and BL1 of BL0's 24.92 fF, the same in every pair (tile:spec:pattern).
+
 ## Pins
 
 | Pin | Direction | Edge | Layer |
